@@ -1,0 +1,48 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+CELLS := injector
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+CONFIGS := signoff/pixel.toml
+
+.PHONY: all build netlists layouts signoff test pytest clean
+
+all: build signoff
+
+build: netlists layouts
+
+netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# xschem exits without a netlist when HOME has no .xschem
+.SECONDEXPANSION:
+build/netlist/%.spice: blocks/$$*/$$*.sch
+	mkdir -p $(@D) $(HOME)/.xschem
+	cd $(@D) && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/$(@D) $(CURDIR)/$<
+	test -s $@
+
+build/gds/injector.gds: blocks/injector/layout.py $(wildcard primitives/*.py)
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/injector/layout.py
+
+signoff: build $(VENV)/.done
+	@for config in $(CONFIGS); do \
+	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$config || exit 1; \
+	done
+
+pytest: $(VENV)/.done
+	$(PY) -m pytest -q
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

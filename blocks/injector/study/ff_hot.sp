@@ -1,0 +1,8 @@
+injector sizing steps at ff, 85 C, 1.62 V
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+.temp 85
+.option gmin=1e-15 chgtol=1e-19
+.param supply=1.62
+.include strip.spice
+.include steps.spice
+.end

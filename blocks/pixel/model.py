@@ -1,0 +1,807 @@
+#!/usr/bin/env python3
+"""Hand model of the injector packet Q0 and of the pixel period Q0 / I_DET.
+
+Q0 starts from Peizerat et al., "Pixel-level A/D conversion: comparison of
+two charge packets counting techniques", section IV, eq. (5):
+Q0 = Cox * W2 * L2 * (VB1 - VB2). To it are added the junction and overlap
+charge of the islands n12 (T1-T2) and n23 (T2-T3) and the subthreshold
+tails of the spill and the transfer. Constants come from the kit's model
+cards at the corner, sizes from the injector schematic, and nothing is
+fitted to simulation.
+
+Approximations:
+
+- A gate at VG sets the barrier level V_P = VG + |VTP(VDD - V_P)|, with
+  |VTP(Vsb)| = |vth0 + delvto| + k1 (sqrt(phis + Vsb) - sqrt(phis))
+  + (k3 - k3b Vsb) toxe phis / (Weff + w0) + kt1 (T / Tnom - 1) and vth0,
+  k1, kt1 taken from the bin. The k2, kt2, short-channel and DIBL terms
+  are dropped (together about 20 mV at L = 0.5 um).
+  phis = 0.4 + UT(Tnom) ln(ndep / ni) + phin with ni = 1.45e10 cm^-3.
+- Channel charge and current follow one charge-based (EKV) description,
+  so the barrier of the current and the threshold of the charge coincide:
+  (V - V_P) / UT = 2 q + ln q, charge 2 n Cox UT q per area, current
+  I_spec (q_s^2 + q_s - q_d^2 - q_d), I_spec = 2 n mu Cox (Weff / Leff) UT^2,
+  mu = u0 (T / Tnom)^ute. The cards' separate current and charge offsets
+  (voff, voffcv, noff) and the field terms of the mobility (ua, ub, uc)
+  are not carried. Far below its barrier a node discharged through a
+  fixed gate falls by UT ln(10) per decade of time, because the body
+  effect cancels n.
+- n = 1 + nfactor eps_si / (Xdep Cox) at each barrier level. The cit and
+  cdsc terms (below 0.2 % of n) are dropped.
+- Cox = epsrox eps0 / toxe. The corners move the oxide only in cgso, cgdo
+  and cgsl, and u0 not at all, because the kit's deltox and mulu0 lines
+  are commented out.
+- Junctions are p+ in the n-well at VDD: area, sidewall and gate-edge
+  terms as in BSIM4 (perimeter less the gate edge when permod = 1), each
+  (1 + Vr / pb)^-m with its temperature coefficients. The cards give
+  source values only, which BSIM4 also uses for the drain.
+- Each diffusion edge under a gate has the overlap (cgso + cgsl + cf) Wcv,
+  independent of bias.
+- The fill leaves the strip at VDD. In the spill T2 is on, so the strip
+  discharges as one node through T1 into PHI1 at 0 V. The transfer starts
+  with PHI2 stepping from VDD to 0 V, which kicks n23 down through T3's
+  overlap. Then n12 discharges through T2 into n23, and n23 through T3
+  into INT. T2's channel charge is split evenly between its two ends, the
+  channel charge of T1 and T3 is left out, and the phases are ideal steps.
+- The parts of Q0 are the changes of each store between the end of the
+  spill and the end of the transfer. The subthreshold terms are the
+  charge moved beyond the barrier levels: by the spill below V_P1, by the
+  transfer below V_P2 (n12 and T2) and below V_P3 (n23).
+"""
+
+import argparse
+import ast
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import solve_ivp
+from scipy.optimize import brentq
+from scipy.special import lambertw
+
+Q_E = 1.602176634e-19
+K_B = 1.380649e-23
+EPS0 = 8.8541878128e-12
+EPS_SI = 11.7 * EPS0
+NI_CM3 = 1.45e10
+KELVIN = 273.15
+
+MODEL_NAME = "sky130_fd_pr__pfet_01v8"
+SYMBOL = "sky130_fd_pr/pfet_01v8.sym"
+DEVICES = ("T1", "T2", "T3")
+GATE_NETS = {"T1": "VB1", "T2": "VB2", "T3": "PHI2"}
+CORNERS = {"tt": (1.80, 27.0), "ss": (1.62, 85.0), "ff": (1.98, -40.0)}
+
+TEMP_RANGE_C = (-40.0, 125.0)
+VDD_RANGE = (1.6, 2.0)
+VINT_MARGIN = 0.1
+SCHEMATIC = Path(__file__).resolve().parents[1] / "injector" / "injector.sch"
+
+
+class ModelError(Exception):
+    pass
+
+
+# schematic
+
+# pin offsets of the kit's pfet_01v8 symbol at rotation 0, no flip
+PIN_OFFSETS = {"S": (20.0, -30.0), "G": (-20.0, 0.0), "D": (20.0, 30.0)}
+LABEL_SYMBOLS = ("lab_pin.sym", "lab_wire.sym", "ipin.sym", "opin.sym", "iopin.sym")
+SIZE_KEYS = ("W", "L", "ad", "as", "pd", "ps")
+
+
+@dataclass
+class Device:
+    name: str
+    w: float
+    l: float
+    area: dict
+    perimeter: dict
+    nets: dict = field(default_factory=dict)
+
+
+def _attributes(text):
+    pairs = re.findall(r'([A-Za-z_]\w*)=("[^"]*"|\S*)', text)
+    return {key: value.strip('"') for key, value in pairs}
+
+
+def _size(device, attributes, key):
+    if key not in attributes:
+        raise ModelError(f"{device}: no {key} in the schematic")
+    value = attributes[key]
+    if not re.fullmatch(r"\d+(\.\d*)?([eE][-+]?\d+)?|\.\d+([eE][-+]?\d+)?", value):
+        raise ModelError(f"{device}: {key}={value!r} is not a plain number (um or um2)")
+    number = float(value)
+    if key in ("W", "L") and number <= 0:
+        raise ModelError(f"{device}: {key}={value} must be positive")
+    return number
+
+
+def _place(x, y, rotation, flip, offset):
+    px, py = offset
+    if flip:
+        px = -px
+    px, py = [(px, py), (-py, px), (-px, -py), (py, -px)][rotation % 4]
+    return (round(x + px, 3), round(y + py, 3))
+
+
+def _on_segment(point, start, end):
+    (x, y), (x1, y1), (x2, y2) = point, start, end
+    inside = min(x1, x2) <= x <= max(x1, x2) and min(y1, y2) <= y <= max(y1, y2)
+    return inside and abs((x2 - x1) * (y - y1) - (y2 - y1) * (x - x1)) < 1e-6
+
+
+def read_schematic(path=SCHEMATIC):
+    """Sizes and diffusion nets of T1, T2 and T3 from the xschem schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"injector schematic not found: {path}")
+    text = path.read_text()
+
+    parent = {}
+
+    def find(point):
+        parent.setdefault(point, point)
+        while parent[point] != point:
+            parent[point] = parent[parent[point]]
+            point = parent[point]
+        return point
+
+    def join(a, b):
+        parent[find(a)] = find(b)
+
+    labels = []
+    wires = []
+    for match in re.finditer(r"^N\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\{([^}]*)\}", text, re.M):
+        try:
+            x1, y1, x2, y2 = (float(v) for v in match.groups()[:4])
+        except ValueError:
+            raise ModelError(f"{path}: unreadable wire {match.group(0)[:40]!r}") from None
+        ends = ((round(x1, 3), round(y1, 3)), (round(x2, 3), round(y2, 3)))
+        wires.append(ends)
+        join(*ends)
+        label = _attributes(match.group(5)).get("lab")
+        if label:
+            labels.append((ends[0], label))
+
+    raw = {}
+    pattern = r"^C\s+\{([^}]*)\}\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*\{([^}]*)\}"
+    for match in re.finditer(pattern, text, re.M):
+        symbol, x, y, rotation, flip, body = match.groups()
+        try:
+            x, y, rotation, flip = float(x), float(y), int(rotation), int(flip)
+        except ValueError:
+            raise ModelError(f"{path}: unreadable placement of {symbol}") from None
+        attributes = _attributes(body)
+        if symbol.endswith(LABEL_SYMBOLS) and "lab" in attributes:
+            labels.append(((round(x, 3), round(y, 3)), attributes["lab"]))
+        elif symbol.endswith(SYMBOL) and attributes.get("name") in DEVICES:
+            name = attributes["name"]
+            if name in raw:
+                raise ModelError(f"{path}: {name} is placed twice")
+            raw[name] = (x, y, rotation, flip, attributes)
+
+    missing = [name for name in DEVICES if name not in raw]
+    if missing:
+        raise ModelError(f"{path}: no pfet_01v8 named {', '.join(missing)}")
+
+    # xschem also connects a pin or a wire end that lies along a wire
+    pins = [_place(x, y, rotation, flip, offset)
+            for x, y, rotation, flip, _ in raw.values() for offset in PIN_OFFSETS.values()]
+    for point in pins + [point for point, _ in labels] + [end for wire in wires for end in wire]:
+        for start, end in wires:
+            if _on_segment(point, start, end):
+                join(point, start)
+
+    names = {}
+    for point, label in labels:
+        names.setdefault(find(point), set()).add(label)
+
+    devices = {}
+    for name, (x, y, rotation, flip, attributes) in raw.items():
+        for key in ("nf", "mult"):
+            if attributes.get(key, "1") != "1":
+                raise ModelError(f"{name}: {key}={attributes[key]} (the model takes one finger, one device)")
+        sizes = {key: _size(name, attributes, key) for key in SIZE_KEYS}
+        nets = {}
+        for pin, offset in PIN_OFFSETS.items():
+            root = find(_place(x, y, rotation, flip, offset))
+            found = names.get(root, set())
+            if len(found) > 1:
+                raise ModelError(f"{name}.{pin} is on a net with labels {sorted(found)}")
+            nets[pin] = next(iter(found)) if found else root
+        devices[name] = Device(
+            name, sizes["W"], sizes["L"],
+            area={"D": sizes["ad"], "S": sizes["as"]},
+            perimeter={"D": sizes["pd"], "S": sizes["ps"]},
+            nets=nets,
+        )
+
+    for name, net in GATE_NETS.items():
+        if devices[name].nets["G"] != net:
+            raise ModelError(f"{name}: gate is on {devices[name].nets['G']}, expected {net}")
+    return devices
+
+
+def island(devices, left, right):
+    """Terminals (device, pin) of the diffusion that two devices share."""
+    shared = [(a, b) for a in ("S", "D") for b in ("S", "D")
+              if devices[left].nets[a] == devices[right].nets[b]]
+    if len(shared) != 1:
+        raise ModelError(f"{left} and {right} share {len(shared)} diffusions, expected 1")
+    a, b = shared[0]
+    return [(left, a), (right, b)]
+
+
+# kit
+
+FUNCTIONS = {
+    "exp": math.exp, "sqrt": math.sqrt, "log": math.log, "ln": math.log,
+    "abs": abs, "min": min, "max": max, "pow": math.pow,
+}
+# the Monte Carlo draws are switched off (MC_*_SWITCH = 0) in the corners read here
+NOMINAL = ("agauss", "gauss", "aunif", "unif")
+
+
+def _assignments(text):
+    parts = re.split(r"(?<![\w.])([A-Za-z_][\w]*)\s*=(?!=)", text)
+    return {parts[i].lower(): parts[i + 1].strip() for i in range(1, len(parts) - 1, 2)}
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        stripped = re.sub(r"\s\$.*", "", stripped.split(";")[0]).strip()
+        if not stripped:
+            continue
+        if stripped.startswith("+"):
+            if lines:
+                lines[-1] += " " + stripped[1:]
+            continue
+        lines.append(stripped)
+    return lines
+
+
+class Scope:
+    """Lazy, case-insensitive parameter values with SPICE expressions."""
+
+    def __init__(self, raw, parent=None, where="kit"):
+        self.raw = raw
+        self.parent = parent
+        self.where = where
+        self.cache = {}
+        self.busy = set()
+
+    def has(self, name):
+        name = name.lower()
+        return name in self.raw or (self.parent is not None and self.parent.has(name))
+
+    def value(self, name):
+        name = name.lower()
+        if name in self.cache:
+            return self.cache[name]
+        if name not in self.raw:
+            if not self.has(name):
+                raise ModelError(f"parameter {name} not found in {self.where}")
+            return self.parent.value(name)
+        if name in self.busy:
+            raise ModelError(f"parameter {name} refers to itself in {self.where}")
+        self.busy.add(name)
+        try:
+            result = self.evaluate(self.raw[name], name)
+        finally:
+            self.busy.discard(name)
+        self.cache[name] = result
+        return result
+
+    def evaluate(self, text, name="expression"):
+        source = text.replace("{", " ").replace("}", " ").replace("'", " ").replace("^", "**").strip()
+        try:
+            tree = ast.parse(source.lower(), mode="eval")
+            return float(self._node(tree.body))
+        except ModelError:
+            raise
+        except (SyntaxError, TypeError, ValueError, ZeroDivisionError, OverflowError) as error:
+            raise ModelError(f"cannot evaluate {name} = {text!r} in {self.where}: {error}") from None
+
+    def _node(self, node):
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return node.value
+        if isinstance(node, ast.Name):
+            return self.value(node.id)
+        if isinstance(node, ast.UnaryOp) and isinstance(node.op, (ast.USub, ast.UAdd)):
+            operand = self._node(node.operand)
+            return -operand if isinstance(node.op, ast.USub) else operand
+        if isinstance(node, ast.BinOp):
+            left, right = self._node(node.left), self._node(node.right)
+            operations = {ast.Add: lambda: left + right, ast.Sub: lambda: left - right,
+                          ast.Mult: lambda: left * right, ast.Div: lambda: left / right,
+                          ast.Pow: lambda: left ** right}
+            if type(node.op) in operations:
+                return operations[type(node.op)]()
+        if isinstance(node, ast.Call) and isinstance(node.func, ast.Name):
+            arguments = [self._node(argument) for argument in node.args]
+            if node.func.id in NOMINAL:
+                return arguments[0]
+            if node.func.id in FUNCTIONS:
+                return FUNCTIONS[node.func.id](*arguments)
+        raise ModelError(f"unsupported expression element {ast.dump(node)[:60]} in {self.where}")
+
+
+@dataclass
+class Kit:
+    library: Path
+    corner: str
+    globals: Scope
+    instance: dict
+    model_line: dict
+    bins: list
+
+
+@lru_cache(maxsize=8)
+def read_kit(corner, pdk_root=None, kit="sky130A"):
+    """Global parameters and the binned pfet_01v8 cards of one corner.
+
+    The combined library's .lib section is read with the files it includes
+    directly. Includes nested deeper hold only legacy devices and are not
+    followed."""
+    if corner not in CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise ModelError("PDK_ROOT is not set and no kit path was given")
+    library = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise ModelError(f"no model library at {library}")
+
+    section = re.search(rf"^\.lib\s+{corner}\s*$(.*?)^\.endl\s+{corner}\s*$",
+                        library.read_text(), re.M | re.S | re.I)
+    if not section:
+        raise ModelError(f"{library}: no .lib {corner} section")
+
+    raw = {}
+    subckt = None
+    for line in _logical_lines(section.group(1)):
+        keyword = line.split()[0].lower()
+        if keyword == ".param":
+            raw.update(_assignments(line[6:]))
+        elif keyword == ".include":
+            path = library.parent / line.split(None, 1)[1].strip().strip("'\"")
+            if not path.is_file():
+                raise ModelError(f"{library}: included model file {path} is missing")
+            found = _read_model_file(path, raw)
+            subckt = subckt or found
+    if subckt is None:
+        raise ModelError(f"{library}: no .subckt {MODEL_NAME} in the files of corner {corner}")
+
+    scope = Scope(raw, where=f"{library.name} corner {corner}")
+    instance, model_line, bins = _parse_subckt(subckt, library)
+    return Kit(library, corner, scope, instance, model_line, bins)
+
+
+def _read_model_file(path, raw):
+    depth = 0
+    subckt = None
+    lines = _logical_lines(path.read_text(errors="replace"))
+    for index, line in enumerate(lines):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if line.split()[1].lower() == MODEL_NAME:
+                end = next((j for j in range(index + 1, len(lines))
+                            if lines[j].lower().startswith(".ends")), None)
+                if end is None:
+                    raise ModelError(f"{path}: .subckt {MODEL_NAME} has no .ends")
+                subckt = lines[index:end]
+        elif keyword == ".ends":
+            depth -= 1
+        elif keyword == ".param" and depth == 0:
+            raw.update(_assignments(line[6:]))
+    return subckt
+
+
+def _parse_subckt(lines, library):
+    instance = {"mult": "1"}
+    model_line = None
+    bins = []
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".param":
+            instance.update(_assignments(line[6:]))
+        elif keyword.startswith("m") and len(words) > 5:
+            model_line = {"model": words[5].lower(), **_assignments(" ".join(words[6:]))}
+        elif keyword == ".model":
+            bins.append((words[1].lower(), _assignments(" ".join(words[3:]))))
+    if model_line is None:
+        raise ModelError(f"{library}: no device line in {MODEL_NAME}")
+    base = model_line["model"] + "."
+    bins = [(name, card) for name, card in bins if name.startswith(base)]
+    if not bins:
+        raise ModelError(f"{library}: no {model_line['model']} cards in {MODEL_NAME}")
+    return instance, model_line, bins
+
+
+def _in_bin(value, low, high):
+    tolerance = 1e-9 * high
+    return low - tolerance <= value <= high + tolerance
+
+
+@dataclass
+class Constants:
+    """Kit constants of one device at one corner and temperature."""
+    bin: str
+    cox: float
+    toxe: float
+    weff: float
+    leff: float
+    wcv: float
+    lcv: float
+    wcj: float
+    vth0: float
+    k1: float
+    k3: float
+    k3b: float
+    w0: float
+    kt1: float
+    phis: float
+    ndep: float
+    nfactor: float
+    mobility: float
+    tnom: float
+    overlap: float
+    junction: dict
+    permod: int
+
+
+def device_constants(kit, width_um, length_um, temperature):
+    """Binned constants of pfet_01v8 at a drawn size (um) and temperature (K)."""
+    width, length = width_um * 1e-6, length_um * 1e-6
+    chosen = None
+    for name, card in kit.bins:
+        scope = Scope(card, kit.globals, where=f"{kit.library.name} {name}")
+        if (_in_bin(length, scope.value("lmin"), scope.value("lmax"))
+                and _in_bin(width, scope.value("wmin"), scope.value("wmax"))):
+            # ngspice 45 takes the last listed bin on a shared edge (pshort_model.46 at L = 0.5 um)
+            chosen = (name, scope)
+    if chosen is None:
+        raise ModelError(f"no {MODEL_NAME} bin holds W = {width_um} um, L = {length_um} um "
+                         f"(the smallest width binned is 0.42 um)")
+    name, card = chosen
+
+    def get(key):
+        return card.value(key)
+
+    def optional(key):
+        return card.value(key) if card.has(key) else 0.0
+
+    for key in ("ll", "lw", "lwl", "wl", "ww", "wwl"):
+        if get(key) != 0.0:
+            raise ModelError(f"{name}: {key} = {get(key)} is not handled (the model takes lint, wint)")
+    length += get("xl")
+    width += get("xw")
+    leff, weff = length - 2 * get("lint"), width - 2 * get("wint")
+    lcv, wcv = length - 2 * get("dlc"), width - 2 * get("dwc")
+    wcj = width - 2 * (get("dwj") if card.has("dwj") else get("dwc"))
+    scale = 1e6 if int(get("binunit")) == 1 else 1.0
+
+    def binned(key):
+        return (get(key) + optional("l" + key) / (leff * scale) + optional("w" + key) / (weff * scale)
+                + optional("p" + key) / (leff * weff * scale * scale))
+
+    scope = Scope(dict(kit.instance), kit.globals, where=f"{MODEL_NAME} parameters")
+    scope.raw.update({"l": repr(length_um), "w": repr(width_um), "nf": "1", "mult": "1"})
+    delvto = scope.evaluate(kit.model_line["delvto"], "delvto") if "delvto" in kit.model_line else 0.0
+
+    tnom = get("tnom") + KELVIN
+    ut_nom = K_B * tnom / Q_E
+    ndep = get("ndep") * (1e6 if get("ndep") < 1e20 else 1.0)
+    phis = 0.4 + ut_nom * math.log(ndep / (NI_CM3 * 1e6)) + get("phin")
+    toxe = get("toxe")
+    cox = get("epsrox") * EPS0 / toxe
+    mobility = binned("u0") * (1e-4 if binned("u0") > 1 else 1.0) * (temperature / tnom) ** binned("ute")
+
+    delta = temperature - tnom
+    junction = {
+        "area": (get("cjs") * (1 + get("tcj") * delta), get("mjs"), get("pbs") - get("tpb") * delta),
+        "side": (get("cjsws") * (1 + get("tcjsw") * delta), get("mjsws"), get("pbsws") - get("tpbsw") * delta),
+        "gate": (get("cjswgs") * (1 + get("tcjswg") * delta), get("mjswgs"), get("pbswgs") - get("tpbswg") * delta),
+    }
+    overlap = (get("cgso") + get("cgsl") + get("cf")) * wcv
+    if get("cgdo") + get("cgdl") != get("cgso") + get("cgsl"):
+        raise ModelError(f"{name}: cgdo + cgdl differs from cgso + cgsl (the model takes one overlap)")
+
+    return Constants(
+        bin=name, cox=cox, toxe=toxe, weff=weff, leff=leff, wcv=wcv, lcv=lcv, wcj=wcj,
+        vth0=abs(binned("vth0") + delvto), k1=binned("k1"), k3=get("k3"), k3b=get("k3b"),
+        w0=get("w0"), kt1=binned("kt1"), phis=phis, ndep=ndep, nfactor=binned("nfactor"),
+        mobility=mobility, tnom=tnom, overlap=overlap, junction=junction,
+        permod=int(get("permod")),
+    )
+
+
+# device physics
+
+def charge_q(u):
+    """Normalised channel charge q from (V - V_P) / UT = 2 q + ln q."""
+    return np.real(lambertw(2.0 * np.exp(np.minimum(u, 600.0)))) / 2.0
+
+
+class Transistor:
+    def __init__(self, name, constants, gate, vdd, temperature):
+        self.c = constants
+        self.gate = gate
+        self.vdd = vdd
+        self.ut = K_B * temperature / Q_E
+        self.temperature = temperature
+        self.barrier = self._barrier()
+        if not self.barrier < vdd:
+            raise ModelError(f"{name}'s barrier with its gate at {gate} V lies above the fill level VDD = {vdd} V")
+        self.n = self.slope(self.barrier)
+        self.ispec = 2 * self.n * self.c.mobility * self.c.cox * self.c.weff / self.c.leff * self.ut ** 2
+        self.channel_area = self.c.wcv * self.c.lcv
+
+    def vtp(self, potential):
+        c = self.c
+        vsb = self.vdd - potential
+        return (c.vth0 + c.k1 * (math.sqrt(c.phis + vsb) - math.sqrt(c.phis))
+                + (c.k3 - c.k3b * vsb) * c.toxe * c.phis / (c.weff + c.w0)
+                + c.kt1 * (self.temperature / c.tnom - 1))
+
+    def _barrier(self):
+        def excess(potential):
+            return potential - self.gate - self.vtp(potential)
+
+        if excess(self.vdd) <= 0:
+            return math.inf
+        return brentq(excess, self.gate, self.vdd, xtol=1e-9)
+
+    def slope(self, potential):
+        xdep = math.sqrt(2 * EPS_SI * (self.c.phis + self.vdd - potential) / (Q_E * self.c.ndep))
+        return 1 + self.c.nfactor * EPS_SI / (xdep * self.c.cox)
+
+    def q(self, potential):
+        return charge_q((potential - self.barrier) / self.ut)
+
+    def channel_charge(self, potential):
+        """Channel charge (C) of one end held at potential, for the whole gate."""
+        return 2 * self.n * self.c.cox * self.ut * self.channel_area * self.q(potential)
+
+    def channel_capacitance(self, potential):
+        q = self.q(potential)
+        return 2 * self.n * self.c.cox * self.channel_area * q / (1 + 2 * q)
+
+    def current(self, source, drain):
+        qs, qd = self.q(source), self.q(drain)
+        return self.ispec * (qs * qs + qs - qd * qd - qd)
+
+
+class Junction:
+    """Reverse-biased p+ island in the n-well at VDD."""
+
+    def __init__(self, terminals, devices, constants, vdd):
+        self.vdd = vdd
+        self.parts = []
+        for name, pin in terminals:
+            c = constants[name]
+            edge = c.wcj
+            side = devices[name].perimeter[pin] * 1e-6 - (edge if c.permod == 1 else 0.0)
+            self.parts += [
+                (devices[name].area[pin] * 1e-12, *c.junction["area"]),
+                (max(side, 0.0), *c.junction["side"]),
+                (edge, *c.junction["gate"]),
+            ]
+
+    def capacitance(self, potential):
+        reverse = self.vdd - potential
+        return sum(size * cj * (1 + reverse / pb) ** -m for size, cj, m, pb in self.parts)
+
+    def charge(self, potential):
+        reverse = self.vdd - potential
+        return sum(-size * cj * pb / (1 - m) * (1 + reverse / pb) ** (1 - m)
+                   for size, cj, m, pb in self.parts)
+
+
+# packet
+
+@dataclass
+class Packet:
+    q0_e: float
+    period_s: float
+    parts: dict
+    tails: dict
+    levels: dict
+    eq5_e: float
+    t2_share: float
+    bins: dict
+
+
+def check_inputs(vb1, vb2, vdd, temperature_c, spill_s, transfer_s, vint, idet):
+    values = dict(VB1=vb1, VB2=vb2, VDD=vdd, temperature=temperature_c, spill=spill_s,
+                  transfer=transfer_s, V_INT=vint, I_DET=idet)
+    for name, value in values.items():
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} must be a finite number, not {value!r}")
+    if not TEMP_RANGE_C[0] <= temperature_c <= TEMP_RANGE_C[1]:
+        raise ModelError(f"temperature {temperature_c} C is outside {TEMP_RANGE_C[0]:g}..{TEMP_RANGE_C[1]:g} C")
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        raise ModelError(f"VDD {vdd} V is outside {VDD_RANGE[0]}..{VDD_RANGE[1]} V")
+    if not 0 < vb2 < vb1 < vdd:
+        raise ModelError(f"biases must satisfy 0 < VB2 < VB1 < VDD (VB1 {vb1} V, VB2 {vb2} V, VDD {vdd} V)")
+    for name, value in (("spill", spill_s), ("transfer", transfer_s)):
+        if not value > 0:
+            raise ModelError(f"{name} time {value} s must be positive")
+    if not idet > 0:
+        raise ModelError(f"I_DET {idet} A must be positive")
+    if vint < 0:
+        raise ModelError(f"V_INT {vint} V must not be negative")
+
+
+def discharge(rate, start, duration):
+    result = solve_ivp(rate, (0.0, duration), start, method="LSODA", rtol=1e-10, atol=1e-12)
+    if not result.success:
+        raise ModelError(f"the discharge did not integrate: {result.message}")
+    return result.y[:, -1]
+
+
+def packet(corner="tt", vb1=0.45, vb2=0.25, vdd=None, temperature_c=None, spill_s=12e-9,
+           transfer_s=6e-9, vint=0.5, idet=5e-9, schematic=SCHEMATIC, pdk_root=None, kit="sky130A"):
+    """Q0 with its parts, and the period Q0 / I_DET."""
+    if corner not in CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    vdd = CORNERS[corner][0] if vdd is None else vdd
+    temperature_c = CORNERS[corner][1] if temperature_c is None else temperature_c
+    check_inputs(vb1, vb2, vdd, temperature_c, spill_s, transfer_s, vint, idet)
+
+    devices = read_schematic(schematic)
+    n12 = island(devices, "T1", "T2")
+    n23 = island(devices, "T2", "T3")
+    library = read_kit(corner, pdk_root, kit)
+    temperature = temperature_c + KELVIN
+    constants = {name: device_constants(library, d.w, d.l, temperature) for name, d in devices.items()}
+
+    t1 = Transistor("T1", constants["T1"], vb1, vdd, temperature)
+    t2 = Transistor("T2", constants["T2"], vb2, vdd, temperature)
+    t3 = Transistor("T3", constants["T3"], 0.0, vdd, temperature)
+    if not t2.barrier > t3.barrier:
+        raise ModelError(f"T2 cuts off at {t2.barrier:.3f} V, not above T3's barrier at {t3.barrier:.3f} V")
+    if vint > t3.barrier - VINT_MARGIN:
+        raise ModelError(f"V_INT {vint} V is within {VINT_MARGIN} V of T3's barrier at {t3.barrier:.3f} V")
+
+    j12 = Junction(n12, devices, constants, vdd)
+    j23 = Junction(n23, devices, constants, vdd)
+    overlap12 = constants["T1"].overlap + constants["T2"].overlap
+    overlap23 = constants["T2"].overlap + constants["T3"].overlap
+
+    def c12(v):
+        return j12.capacitance(v) + overlap12 + t2.channel_capacitance(v) / 2
+
+    def c23(v):
+        return j23.capacitance(v) + overlap23 + t2.channel_capacitance(v) / 2
+
+    # spill: strip through T1 into PHI1 at 0 V
+    def spill_rate(_, y):
+        return [-t1.current(y[0], 0.0) / (c12(y[0]) + c23(y[0]))]
+
+    v_spill = float(discharge(spill_rate, [vdd], spill_s)[0])
+
+    # transfer: PHI2 steps to 0 V, then n12 -> T2 -> n23 -> T3 -> INT
+    overlap3 = constants["T3"].overlap
+
+    def store23(v, phi2):
+        return j23.charge(v) + overlap23 * v - overlap3 * phi2 + t2.channel_charge(v) / 2
+
+    target = store23(v_spill, vdd)
+    v_kick = brentq(lambda v: store23(v, 0.0) - target, v_spill - vdd - 1.0, v_spill, xtol=1e-10)
+
+    def transfer_rate(_, y):
+        i2 = t2.current(y[0], y[1])
+        i3 = t3.current(y[1], vint)
+        return [-i2 / c12(y[0]), (i2 - i3) / c23(y[1])]
+
+    v12, v23 = (float(v) for v in discharge(transfer_rate, [v_spill, v_kick], transfer_s))
+
+    # parts between the end of the spill and the end of the transfer
+    channel = t2.channel_charge
+    parts = {
+        "T2 channel": channel(v_spill) - channel(v12) / 2 - channel(v23) / 2,
+        "n12 island": j12.charge(v_spill) - j12.charge(v12),
+        "n23 island": j23.charge(v_spill) - j23.charge(v23),
+        "overlaps": overlap12 * (v_spill - v12) + overlap23 * (v_spill - v23),
+        "PHI2 kick": -overlap3 * vdd,
+    }
+    q0 = sum(parts.values())
+
+    def store12(v):
+        return j12.charge(v) + overlap12 * v + channel(v) / 2
+
+    def strip(v):
+        return store12(v) + store23(v, vdd)
+
+    tails = {
+        "spill": strip(v_spill) - strip(t1.barrier),
+        "transfer n12": store12(t2.barrier) - store12(v12),
+        "transfer n23": store23(t3.barrier, 0.0) - store23(v23, 0.0),
+    }
+    tails["barrier packet"] = q0 - sum(tails.values())
+
+    eq5 = constants["T2"].cox * devices["T2"].w * devices["T2"].l * 1e-12 * (vb1 - vb2)
+    levels = {
+        "V_P1": t1.barrier, "V_P2": t2.barrier, "V_P3": t3.barrier,
+        "spill end": v_spill, "n12 end": v12, "n23 end": v23, "n23 kick": v_kick,
+        "n": t2.n, "UT": t2.ut,
+    }
+    return Packet(
+        q0_e=q0 / Q_E,
+        period_s=q0 / idet,
+        parts={key: value / Q_E for key, value in parts.items()},
+        tails={key: value / Q_E for key, value in tails.items()},
+        levels=levels,
+        eq5_e=eq5 / Q_E,
+        t2_share=parts["T2 channel"] / q0,
+        bins={name: c.bin for name, c in constants.items()},
+    )
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hand model of the injector packet Q0 and the pixel period.")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--vb1", type=float, default=0.45, help="T1 gate (V)")
+    parser.add_argument("--vb2", type=float, default=0.25, help="T2 gate (V)")
+    parser.add_argument("--vdd", type=float, help="supply (V), the corner's by default")
+    parser.add_argument("--temp", type=float, help="temperature (C), the corner's by default")
+    parser.add_argument("--spill", type=float, default=12.0, help="spill time (ns)")
+    parser.add_argument("--transfer", type=float, default=6.0, help="transfer time (ns)")
+    parser.add_argument("--vint", type=float, default=0.5, help="integration node (V)")
+    parser.add_argument("--idet", type=float, default=5.0, help="detector current (nA)")
+    parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--pdk-root", help="kit root, $PDK_ROOT by default")
+    parser.add_argument("--kit", default="sky130A")
+    args = parser.parse_args(argv)
+
+    try:
+        result = packet(args.corner, args.vb1, args.vb2, args.vdd, args.temp, args.spill * 1e-9,
+                        args.transfer * 1e-9, args.vint, args.idet * 1e-9, args.schematic,
+                        args.pdk_root, args.kit)
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+
+    vdd = args.vdd if args.vdd is not None else CORNERS[args.corner][0]
+    temp = args.temp if args.temp is not None else CORNERS[args.corner][1]
+    print(f"corner {args.corner}, VDD {vdd:.2f} V, {temp:g} C, VB1 {args.vb1} V, VB2 {args.vb2} V, "
+          f"spill {args.spill:g} ns, transfer {args.transfer:g} ns, bins {', '.join(sorted(set(result.bins.values())))}")
+    print()
+    print("| part | electrons | share |")
+    print("|---|---|---|")
+    for name, value in result.parts.items():
+        print(f"| {name} | {value:.0f} | {value / result.q0_e:.1%} |")
+    print(f"| Q0 | {result.q0_e:.0f} | |")
+    print()
+    print("| by level | electrons |")
+    print("|---|---|")
+    print(f"| barrier packet | {result.tails['barrier packet']:.0f} |")
+    print(f"| spill tail | {result.tails['spill']:.0f} |")
+    print(f"| transfer tail, n12 and T2 | {result.tails['transfer n12']:.0f} |")
+    print(f"| transfer tail, n23 | {result.tails['transfer n23']:.0f} |")
+    print(f"| eq. (5) alone | {result.eq5_e:.0f} |")
+    print()
+    levels = result.levels
+    print(f"barriers V_P1 {levels['V_P1']:.3f} V, V_P2 {levels['V_P2']:.3f} V, V_P3 {levels['V_P3']:.3f} V, "
+          f"spill end {levels['spill end']:.3f} V, transfer end n12 {levels['n12 end']:.3f} V "
+          f"and n23 {levels['n23 end']:.3f} V, n {levels['n']:.3f}")
+    print(f"T2 share {result.t2_share:.1%}, Q0 {result.q0_e:.0f} e, "
+          f"period {result.period_s * 1e9:.2f} ns at {args.idet:g} nA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,161 @@
+Design review
+=============
+
+The plan of the pixel was reviewed against the specification before any block was drawn. Each finding is carried here with the failing case, its severity, the fix in the design and the test that covers it. Where that test belongs to a part not built yet, the part is named and its row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - The packet was set by the phase durations rather than by eq. (5). With VB1 - VB2 = 0.1 V and T1 shorter than T2, a spill from 8 to 20 ns moved Q0 by 38 %, and Q0 reached 3483 e at tt and 3763 e at ss, above 2800 e.
+     - high
+     - T1, T2 and T3 have equal gate lengths, VB1 - VB2 is about 0.2 V or less with T2 near minimum area, and spill and transfer are to be cut from one timing element. The hand model carries the subthreshold terms of spill and transfer.
+     - Injector bench (packet with spill and transfer halved and doubled, rows inj_phases_halved and inj_phases_doubled, at every corner); tests/test_model.py. The monostable bench comparing isolated and retriggered phase widths belongs to the monostable (roadmap:monostable).
+   * - 2
+     - ngspice's default gmin (1e-12 S on every junction) feeds about 1.5 pA into INT, so q0_deviation fails at 50 pA and period_match at 5 pA. With gmin at 1e-15 S the junctions still leak 0.23 to 0.30 pA each at 85 C.
+     - high
+     - gmin = 1e-15 in signoff's [spice] options and in every bench. Junctions on INT are kept minimal.
+     - Injector bench (leak_pa printed at every corner). The held-INT leakage bench of the whole INT node belongs to the pixel (roadmap:pixel_schematic).
+   * - 3
+     - At 5 nA the pixel works in bursts, so a first period taken between two packets is 61 % short and a window of ten packets holds one or two gaps.
+     - high
+     - Every period and packet figure is taken over whole cycles between rising edges of FIRE.
+     - Pixel wakeup and periods benches, with one run at VRST = VREF that must fail first_period (roadmap:pixel_schematic, roadmap:measure_module).
+   * - 4
+     - A long-channel clamp kicks INT down by 60 to 170 mV on release, and a wide VRST margin lengthens the first period by 4 to 7 %.
+     - high
+     - Minimum-length clamp with a half-size dummy in antiphase, VRST - VREF of 40 to 60 mV, MDI at least 4 um long, C_DET = 200 fF in the benches.
+     - Pixel wakeup bench at every corner and at ff with the extracted C_INT (roadmap:pixel_schematic, roadmap:pixel_layout).
+   * - 5
+     - A stuck pixel or a short record crashes the measurement, which signoff counts as no catch, and one fault entry cannot name two rows.
+     - medium
+     - Fixed stop times from the hand model, counts printed, failing values printed in place of a crash, and the wrong-edge fault names spec:q0_range.
+     - The injector bench prints its packet counts and a failing packet when a search fails. Tests of the measure module and the wrong-edge fault come with those parts (roadmap:measure_module, roadmap:fault_wrong_edge).
+   * - 6
+     - A 1/0.15 um pfet_01v8 leaks 28 nA at ff, 85 C and 1.62 V, so nine such devices break supply_current.
+     - medium
+     - Every PMOS is at least 0.25 um long.
+     - The injector's devices are 0.5 um long. The supply bench at the ff 85 C crossing belongs to the pixel (roadmap:pixel_schematic, roadmap:crossings).
+   * - 7
+     - Every ngspice run spends 6 to 7 s loading the kit, and the long 5 pA runs at a fine step would exceed 60 minutes on 2 cores.
+     - medium
+     - Loops inside one ngspice process, a coarse maximum step on the long benches with one fine-step comparison outside CI, and the sign-off time on 2 cores recorded for each change.
+     - The injector bench runs all its cases in one process. The sign-off time on 2 cores is recorded in each closing note.
+   * - 8
+     - ngspice drops the temperature coefficient of res_xhigh_po, so TAU_MONO at -40 C is about 17 % longer than simulated.
+     - medium
+     - TAU_MONO at most 34 ns simulated at every corner, and the hand model carries the coefficient.
+     - Monostable bench and the hand model's TAU_MONO (roadmap:monostable, roadmap:model_tau_mono).
+   * - 9
+     - A half-strength reference port on a lightly loaded line swings faster than a column reading a 1.
+     - medium
+     - The reference line carries the same 16 port loads as the column.
+     - Patterns bench on the extracted column (roadmap:column, roadmap:readout_patterns).
+   * - 10
+     - The FIRE hold was tied to PD while INT stays clamped after PD falls. A comparator output left high by a burst fired the monostable 50 ns after release, and 5 to 6 packets went into the clamped INT.
+     - medium
+     - The delayed clamp signal releases the FIRE hold and the monostable, and the comparator output is held at rest during power-down.
+     - Wakeup bench with a second release after PD was raised during a burst, counting packets while INT is clamped (roadmap:wakeup_second_frame).
+   * - 11
+     - A packet taken as the integral of a holding source's current depends on the output step (2236 e at 20 ns against 2547 e at 0.02 ns).
+     - medium
+     - Packets into a held node are taken as C * dV on a holding capacitor.
+     - Injector bench at two maximum steps (row inj_step_agreement, at most 0.2 %).
+   * - 12
+     - reltol = 1e-5 changed the packet by less than 0.05 % and multiplied run time by three to ten.
+     - low
+     - reltol stays at its default, gmin and chgtol are set.
+     - Sign-off time on 2 cores in each closing note.
+   * - 13
+     - A static branch from VBP for the trigger's NMOS limits drew 93 nA at 0.5/2 um.
+     - low
+     - The branch is sized to 25 nA or less and entered in the budget.
+     - Comparator supply row (roadmap:comparator).
+   * - 14
+     - The clamp delay had no source, and as an RC of res_xhigh_po and MiM it needs about 500 um2 of MiM.
+     - low
+     - A current from VBP into a small capacitor, reset by PD.
+     - Pixel area row and wakeup bench (roadmap:pixel_layout, roadmap:pixel_schematic).
+   * - 15
+     - No bench enters power-down from a running pixel. A pixel that releases FIRE and the monostable with PD itself passes a wakeup bench that starts from a DC point, yet in the second frame a comparator output left high by a burst counts packets into the clamped INT. A delay capacitor that a short PD pulse does not fully reset escapes in the same way.
+     - high
+     - The wakeup bench runs at 5 nA first, raises PD during a burst, holds it for the shortest power-down (1 us) and releases it again. PHI2 falling edges between the clamp closing and opening are counted and must be 0 (an own row of the pixel).
+     - Pixel wakeup bench (roadmap:wakeup_second_frame).
+   * - 16
+     - Power-down current is never measured. PD stops only the tail, while the trigger's 25 nA branch from VBP and the delay's charging current flow on, and a pixel whose tail never switches off would meet every row.
+     - medium
+     - PD also cuts the trigger's bias branch and the delay's charging current. A supply bench with PD high bounds the VDD current by the 10 nA leakage budget (an own row of the pixel).
+     - Pixel supply bench in power-down (roadmap:pd_supply_bench).
+   * - 17
+     - The four read-out patterns cannot tell rows of equal parity apart, so swapped read selects of rows 2 and 4, or a write select that also writes another row of the same parity, read 0 errors in 64 bits.
+     - medium
+     - The patterns bench adds the four row-address bits and their complements and writes each pattern into all 16 rows before reading any.
+     - Patterns bench on the extracted column (roadmap:readout_patterns).
+
+Review of the power-down and read-out changes
+---------------------------------------------
+
+Findings 15 to 17 changed the plan: PD also cuts the trigger's bias branch and the delay's charging current, a supply bench runs with PD high, the wakeup bench enters power-down from a running pixel, and the patterns bench adds the row-address patterns. One reviewer with no part in the plan was given only the specification and the changed plan, and worked concrete cases with short ngspice runs on the kit models, with sizes of its own because no pixel schematic exists yet. Its findings and the rules now held for the parts that will carry them are listed below. None of these parts is built yet, so every row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 18
+     - Cutting the trigger's branch at PD doubles the kick on the shared VBP at release. With 16 pixels on one column generator, VBP rose by 158 to 168 mV and took 2.4 to 3.0 us to settle within 1 mV, longer than the 1 to 2 us clamp delay. Cutting the branch at its gate gave 340 to 363 mV. A single-pixel bench settles about 8 times faster and cannot show it.
+     - high
+     - PD switches sit at the sources, never at a gate on VBP. VBP is decoupled at the column foot. The clamp delay is longer than the VBP recovery at ss.
+     - Wakeup bench with VBP and VRST loaded by a lumped replica of the other 15 pixels switched by the same PD, printing the tail current when the clamp opens (roadmap:wakeup_second_frame).
+   * - 19
+     - The 10 nA power-down bound and the count of packets while clamped have no locked row, so neither could fail sign-off.
+     - medium
+     - Both are own rows of the pixel configuration, with faults that remove the branch's PD switch and the FIRE hold.
+     - roadmap:pd_supply_bench, roadmap:wakeup_second_frame.
+   * - 20
+     - A small delay capacitor charged from VBP needs about 30 pA (a 0.42/40 um device on VBP still gives 9.4 nA, which would need 12 to 18 pF for 1.5 us). A 0.42/0.15 um reset switch leaks 14 pA at ff, 85 C and 1.62 V, about half that current.
+     - medium
+     - The charging current, its derivation and the capacitor are stated with the pixel. The reset switch leaks at least ten times less than the charging current at ff and 85 C (0.42/1 um leaks 0.8 pA).
+     - Wakeup bench at the ff 85 C crossing, printing the delay (roadmap:pixel_schematic, roadmap:crossings).
+   * - 21
+     - Written in ascending row order, a write to row i that also writes row j above it is undone by row j's own later write, so 120 of 240 such faults escape. A cell flipped by its own read escapes because every row is read once.
+     - medium
+     - Each pattern is written in ascending order and its complement in descending order, and every row is read twice.
+     - Patterns bench (roadmap:readout_patterns).
+   * - 22
+     - PD raised while PHI2 is low (6 of every 30 ns in a burst) would cut the transfer short and leave a runt pulse on CNT.
+     - medium
+     - A cycle that has started completes, and PD holds the monostable at rest only between cycles.
+     - Wakeup bench with the PD edge swept over fill, spill and transfer, printing the shortest CNT pulse (roadmap:wakeup_second_frame, roadmap:monostable).
+   * - 23
+     - With two releases the wakeup bench yields two values of t_wake_us and first_period_err_pct.
+     - low
+     - Each figure is the worse of the two.
+     - Wakeup bench (roadmap:wakeup_second_frame).
+   * - 24
+     - The 1 us shortest power-down and the word completely have no tolerance. A PD pulse of 1 to 2 ns leaves 0.3 to 0.9 V on the delay capacitor.
+     - low
+     - At the end of power-down the delay node is below 20 mV and the comparator output within 10 mV of its rest rail. PD pulses shorter than 1 us are not allowed.
+     - Wakeup bench prints both at the end of power-down (roadmap:wakeup_second_frame).
+   * - 25
+     - The averaging window of the power-down supply bench is not stated, and the last monostable cycle's switching charge would dominate a window that starts at PD. The worst leakage is at 1.98 V and 85 C, not at 1.62 V.
+     - low
+     - The current is averaged over a late window of a power-down of 5 us or more, and the bench also runs at the ff 85 C crossing at 1.98 V.
+     - Pixel supply bench in power-down (roadmap:pd_supply_bench, roadmap:crossings).
+   * - 26
+     - With the branch off, the trigger's NMOS limits are unbiased, so FIRE floats and drifts upward by leakage (about 0.2 V/ms at ff and 85 C). VRST sees a load step of up to 80 nA per column at each PD edge against a 40 to 60 mV margin.
+     - low
+     - FIRE has its own pull-down in power-down. The power-down figure is VDD current only, and the benches model VRST's source impedance.
+     - Comparator power-down bench (roadmap:comparator) and the pixel wakeup bench (roadmap:wakeup_second_frame).
+
+The reviewer found sound the leakage headroom of the 10 nA bound (a 1/0.25 um PMOS leaks 2.2 pA at ff, 85 C and 1.62 V, a 1/0.15 um NMOS 33 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.

@@ -1,0 +1,86 @@
+import math
+import re
+
+from .rules import GRID, LAYERS
+
+STEP = round(GRID * 1000)
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def to_nm(value, what="coordinate"):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LayoutError(f"{what} must be a number in um, not {value!r}")
+    if not math.isfinite(value):
+        raise LayoutError(f"{what} must be finite, not {value!r}")
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % STEP:
+        raise LayoutError(f"{what} {value} um is off the {GRID} um grid")
+    return nm
+
+
+def to_um(box):
+    return tuple(v / 1000 for v in box)
+
+
+def text_um(nm):
+    return f"{nm / 1000:.3f}um"
+
+
+class Cell:
+    def __init__(self, name):
+        if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+            raise LayoutError(f"cell name {name!r} is not a plain identifier")
+        self.name = name
+        self.shapes = []
+        self.labels = []
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.paint_nm(layer, *(to_nm(v) for v in (x0, y0, x1, y1)))
+
+    def paint_nm(self, layer, x0, y0, x1, y1):
+        if layer not in LAYERS:
+            raise LayoutError(f"unknown Magic layer {layer!r}")
+        if x1 <= x0 or y1 <= y0:
+            raise LayoutError(f"empty {layer} box ({x0}, {y0}, {x1}, {y1}) nm")
+        self.shapes.append((layer, x0, y0, x1, y1))
+
+    def label(self, text, layer, box, port=False):
+        box = tuple(to_nm(v) for v in box)
+        if not isinstance(text, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+            raise LayoutError(f"label {text!r} is not a plain net name")
+        if layer not in LAYERS:
+            raise LayoutError(f"unknown Magic layer {layer!r}")
+        if not any(s[0] == layer and s[1] <= box[0] and s[2] <= box[1]
+                   and s[3] >= box[2] and s[4] >= box[3] for s in self.shapes):
+            raise LayoutError(f"label {text} has no {layer} under it")
+        index = sum(1 for item in self.labels if item[3]) + 1 if port else None
+        self.labels.append((text, layer, box, index))
+
+    def bbox_nm(self, layers=None, start=0):
+        boxes = [s[1:] for s in self.shapes[start:] if layers is None or s[0] in layers]
+        if not boxes:
+            raise LayoutError(f"cell {self.name} has no shapes on {layers}")
+        return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+    def bbox(self, layers=None):
+        return to_um(self.bbox_nm(layers))
+
+    def tcl(self, mag_folder, gds_folder):
+        lines = ["drc off", f"cd {{{mag_folder}}}", f"file delete -force {self.name}.mag",
+                 f"load {self.name}", ""]
+        for layer, *box in self.shapes:
+            lines.append("box values " + " ".join(text_um(v) for v in box))
+            lines.append(f"paint {layer}")
+        lines.append("")
+        for text, layer, box, index in self.labels:
+            lines.append("box values " + " ".join(text_um(v) for v in box))
+            lines.append(f"label {text} c {layer}")
+            if index:
+                lines.append(f"port make {index}")
+        lines += ["", f"save {self.name}", f"cd {{{gds_folder}}}", f"gds write {self.name}",
+                  "quit -noprompt", ""]
+        return "\n".join(lines)

@@ -1,0 +1,165 @@
+import pytest
+
+from primitives import Cell, LayoutError, guard_ring, injector_strip, mosfet
+
+
+def boxes(cell, layer):
+    return [tuple(v / 1000 for v in shape[1:]) for shape in cell.shapes if shape[0] == layer]
+
+
+def strip(widths=(0.42, 0.42, 0.42), length=0.5, **options):
+    cell = Cell("t")
+    return cell, injector_strip(cell, widths, length, **options)
+
+
+# limits: one step past is refused, the limit itself is drawn
+
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.355)])
+def test_width_below_kit(device, width):
+    with pytest.raises(LayoutError, match=f"{device} width {width} um is below"):
+        mosfet(Cell("t"), device, width, 0.5)
+
+
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.36)])
+def test_width_at_kit(device, width):
+    mosfet(Cell("t"), device, width, 0.5)
+
+
+def test_strip_width_below_kit():
+    with pytest.raises(LayoutError, match="pfet_01v8 width 0.415"):
+        strip((0.42, 0.415, 0.42))
+
+
+def test_length_limit():
+    with pytest.raises(LayoutError, match=r"poly\.1a"):
+        strip(length=0.145)
+    strip(length=0.15)
+
+
+def test_island_limit():
+    with pytest.raises(LayoutError, match=r"poly\.2"):
+        strip(island=0.205)
+    strip(island=0.21)
+
+
+def test_finger_count():
+    with pytest.raises(LayoutError, match="finger count 0 is below one"):
+        mosfet(Cell("t"), "nfet_01v8", 0.5, 0.15, fingers=0)
+    mosfet(Cell("t"), "nfet_01v8", 0.5, 0.15, fingers=1)
+
+
+def test_unknown_layer():
+    cell = Cell("t")
+    with pytest.raises(LayoutError, match="unknown Magic layer 'pdif'"):
+        cell.paint("pdif", 0, 0, 1, 1)
+    cell.paint("pdiff", 0, 0, 1, 1)
+
+
+def test_unknown_device():
+    with pytest.raises(LayoutError, match="unknown device 'nokit'"):
+        mosfet(Cell("t"), "nokit", 0.5, 0.5)
+
+
+def test_off_grid():
+    with pytest.raises(LayoutError, match="off the 0.005 um grid"):
+        strip((0.4225, 0.42, 0.42))
+    strip((0.425, 0.42, 0.42))
+
+
+def test_ring_width():
+    with pytest.raises(LayoutError, match=r"met1\.5"):
+        guard_ring(Cell("t"), "p", (0, 0, 1, 1), width=0.285)
+    guard_ring(Cell("t"), "p", (0, 0, 1, 1), width=0.29)
+
+
+def test_ring_opening():
+    with pytest.raises(LayoutError, match=r"licon\.2"):
+        guard_ring(Cell("t"), "n", (0, 0, 0.385, 1))
+    guard_ring(Cell("t"), "n", (0, 0, 0.39, 1))
+
+
+def test_label_needs_its_layer():
+    cell = Cell("t")
+    cell.paint("li", 0, 0, 1, 1)
+    with pytest.raises(LayoutError, match="no metal1 under it"):
+        cell.label("A", "metal1", (0, 0, 1, 1))
+
+
+# garbled input
+
+@pytest.mark.parametrize("call", [
+    lambda: strip(("0.42", 0.42, 0.42)),
+    lambda: strip((0.42, 0.42)),
+    lambda: strip(0.42),
+    lambda: strip(length=None),
+    lambda: mosfet(Cell("t"), "nfet_01v8", 0.5, 0.15, fingers=2.0),
+    lambda: mosfet(Cell("t"), "nfet_01v8", 0.5, 0.15, dummies="yes"),
+    lambda: guard_ring(Cell("t"), "x", (0, 0, 1, 1)),
+    lambda: guard_ring(Cell("t"), "n", (0, 0, 1)),
+    lambda: Cell("two words"),
+])
+def test_garbled(call):
+    with pytest.raises(LayoutError):
+        call()
+
+
+# geometry
+
+def test_tcl_boxes():
+    cell = Cell("t")
+    cell.paint("pdiff", 0, 0, 0.265, 0.42)
+    cell.paint("metal1", 0, 0, 0.29, 0.29)
+    cell.label("A", "metal1", (0, 0, 0.29, 0.29), port=True)
+    text = cell.tcl("/tmp/mag", "/tmp/gds")
+    assert "box values 0.000um 0.000um 0.265um 0.420um\npaint pdiff\n" in text
+    assert "box values 0.000um 0.000um 0.290um 0.290um\nlabel A c metal1\nport make 1\n" in text
+    assert text.index("save t") < text.index("gds write t")
+
+
+def test_strip_tcl():
+    cell, _ = strip()
+    text = cell.tcl("/tmp/mag", "/tmp/gds")
+    for line in ("box values 0.000um 0.000um 0.265um 0.420um\npaint pdiff",
+                 "box values 0.765um 0.000um 0.975um 0.420um\npaint pdiff",
+                 "box values 0.040um 0.060um 0.210um 0.360um\npaint pdc",
+                 "box values 2.240um 0.060um 2.410um 0.360um\npaint pdc",
+                 "box values 0.430um 0.655um 0.600um 0.825um\npaint pc"):
+        assert line + "\n" in text
+
+
+def test_strip_islands_bare():
+    cell, _ = strip()
+    contacts = boxes(cell, "pdc")
+    assert len(contacts) == 2
+    assert max(b[2] for b in boxes(cell, "pdiff")) == pytest.approx(2.45)
+
+
+@pytest.mark.parametrize("widths, islands, step", [
+    ((1.0, 0.42, 0.42), (0.325, 0.21), (0.765, 1.015)),
+    ((0.42, 0.42, 1.0), (0.21, 0.325), (1.55, 1.8)),
+])
+def test_width_step_both_orders(widths, islands, step):
+    cell, _ = strip(widths)
+    gates = sorted({(b[0], b[2]) for b in boxes(cell, "poly") if b[1] < 0})
+    assert [b[0] - a[1] for a, b in zip(gates, gates[1:])] == pytest.approx(islands)
+    assert (step[0], 0.0, step[1], 1.0) in boxes(cell, "pdiff")
+
+
+@pytest.mark.parametrize("widths", [(1.0, 0.42, 0.42), (0.42, 0.42, 1.0)])
+def test_heads_clear_widest(widths):
+    cell, _ = strip(widths)
+    assert min(b[1] for b in boxes(cell, "pc")) == pytest.approx(1.235)
+
+
+def test_short_gates_alternate():
+    cell, _ = strip(length=0.15)
+    below = [b for b in boxes(cell, "pc") if b[1] < 0]
+    assert len(below) == 1 and len(boxes(cell, "pc")) == 3
+
+
+def test_ring_closed():
+    cell = Cell("t")
+    ring = guard_ring(cell, "p", (0, 0, 2, 1))
+    assert ring["outer"] == pytest.approx((-0.29, -0.29, 2.29, 1.29))
+    assert len(boxes(cell, "mcon")) == 4 and not boxes(cell, "nwell")
+    assert len(boxes(cell, "metal1")) == 4 and len(boxes(cell, "psc")) == 4
