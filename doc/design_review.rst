@@ -101,7 +101,7 @@ The plan of the pixel was reviewed against the specification before any block wa
 Review of the power-down and read-out changes
 ---------------------------------------------
 
-Findings 15 to 17 changed the plan: PD also cuts the trigger's bias branch and the delay's charging current, a supply bench runs with PD high, the wakeup bench enters power-down from a running pixel, and the patterns bench adds the row-address patterns. One reviewer with no part in the plan was given only the specification and the changed plan, and worked concrete cases with short ngspice runs on the kit models, with sizes of its own because no pixel schematic exists yet. Its findings and the rules now held for the parts that will carry them are listed below. None of these parts is built yet, so every row stands in signoff/pending.
+Findings 15 to 17 come from a second reading of the plan, without simulation, and changed it: PD also cuts the trigger's bias branch and the delay's charging current, a supply bench runs with PD high, the wakeup bench enters power-down from a running pixel, and the patterns bench adds the row-address patterns. The changed plan then went to a fresh review that was given only the specification and the changed plan. It worked concrete cases with short ngspice runs on the kit models, with device sizes of its own because no pixel schematic exists yet. Its decks are kept in blocks/pixel/review/ (delay_CORNER.sp for the charging current, leak_CORNER.sp for the off-state leakage, reset.sp for the reset of the delay capacitor, vbp2_CORNER_MODE_PIXELS.sp for the kick on VBP with the summary in vbp_summary.txt, and patterns_faults.py for the read-out faults). Its findings and the rules now held for the parts that will carry them are listed below. None of these parts is built yet, so every row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -158,4 +158,4 @@ Findings 15 to 17 changed the plan: PD also cuts the trigger's bias branch and t
      - FIRE has its own pull-down in power-down. The power-down figure is VDD current only, and the benches model VRST's source impedance.
      - Comparator power-down bench (roadmap:comparator) and the pixel wakeup bench (roadmap:wakeup_second_frame).
 
-The reviewer found sound the leakage headroom of the 10 nA bound (a 1/0.25 um PMOS leaks 2.2 pA at ff, 85 C and 1.62 V, a 1/0.15 um NMOS 33 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.
+The review found sound the leakage headroom of the 10 nA bound (a 1/0.25 um PMOS leaks 2.2 pA at ff, 85 C and 1.62 V, a 1/0.15 um NMOS 33 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.
