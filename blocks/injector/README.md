@@ -57,7 +57,7 @@ The hand model (`python3 blocks/pixel/model.py --corner tt --vb1 0.5 --vb2 0.3`)
 
 ## Sizing
 
-The first study of the strip assumed larger junctions (0.126 and 0.088 um2 per side) and read 2537 e at tt. With junctions near those of the drawn strip the same point gives 1887 e, so the island charge weighs heavily in Q0. The study strip (blocks/injector/study/strip.spice) splits each bare island as drawn but gives each contacted end 0.29 um, 0.025 um more than the layout, which is one reason the extracted layout reads 1994 e at tt against 1970 e in step 12. Step 1 below is that starting point, and the later steps were centred near 2000 e at tt with VB2 (step 12 rounded to 10 mV). The T2 share is the packet increase when T2's width is doubled (its junctions scaled by the same rule), over the packet. The packet is taken as the charge into a source-held INT over the second cycle at a 0.02 ns step, which reads about 0.7 % above the testbench's C * dV. Every step was run with `cd build && ngspice -b ../blocks/injector/study/CORNER.sp`, for CORNER in tt, ss, ff, ss_cold (-40 C, 1.62 V) and ff_hot (85 C, 1.62 V). The decks are run from build/ because at some corners the model check of BSIM4 writes bsim4v5.out into the working folder.
+The first study of the strip assumed larger junctions (0.126 and 0.088 um2 per side) and read 2537 e at tt. With junctions near those of the drawn strip the same point gives 1887 e, so the island charge weighs heavily in Q0. The study strip (blocks/injector/study/strip.spice) splits each bare island as drawn but gives each contacted end 0.29 um, 0.025 um more than the layout. The extracted layout reads 1994 e at tt against 1970 e for step 12 on that strip. Step 1 below is that starting point, and the later steps were centred near 2000 e at tt with VB2 (step 12 rounded to 10 mV). The T2 share is the packet increase when T2's width is doubled (its junctions scaled by the same rule), over the packet. The packet is taken as the charge into a source-held INT over the second cycle at a 0.02 ns step, which reads about 0.7 % above the testbench's C * dV. Every step was run with `cd build && ngspice -b ../blocks/injector/study/CORNER.sp`, for CORNER in tt, ss, ff, ss_cold (-40 C, 1.62 V) and ff_hot (85 C, 1.62 V). The decks are run from build/ because at some corners the model check of BSIM4 writes bsim4v5.out into the working folder.
 
 | step | T1 W (um) | L (um) | VB1 (V) | VB2 (V) | tt | ss | ff | ss, -40 C | ff, 85 C | T2 share | V_INT change | margin |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
