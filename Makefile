@@ -1,7 +1,13 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set)
+endif
+ifeq ($(strip $(PDK)),)
+$(error PDK is not set)
+endif
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := injector
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

@@ -105,20 +105,20 @@ def test_garbled(call):
 
 # geometry
 
-def test_tcl_boxes():
+def test_tcl_boxes(tmp_path):
     cell = Cell("t")
     cell.paint("pdiff", 0, 0, 0.265, 0.42)
     cell.paint("metal1", 0, 0, 0.29, 0.29)
     cell.label("A", "metal1", (0, 0, 0.29, 0.29), port=True)
-    text = cell.tcl("/tmp/mag", "/tmp/gds")
+    text = cell.tcl(tmp_path / "mag", tmp_path / "gds")
     assert "box values 0.000um 0.000um 0.265um 0.420um\npaint pdiff\n" in text
     assert "box values 0.000um 0.000um 0.290um 0.290um\nlabel A c metal1\nport make 1\n" in text
     assert text.index("save t") < text.index("gds write t")
 
 
-def test_strip_tcl():
+def test_strip_tcl(tmp_path):
     cell, _ = strip()
-    text = cell.tcl("/tmp/mag", "/tmp/gds")
+    text = cell.tcl(tmp_path / "mag", tmp_path / "gds")
     for line in ("box values 0.000um 0.000um 0.265um 0.420um\npaint pdiff",
                  "box values 0.765um 0.000um 0.975um 0.420um\npaint pdiff",
                  "box values 0.040um 0.060um 0.210um 0.360um\npaint pdc",

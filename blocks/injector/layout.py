@@ -30,6 +30,17 @@ def draw():
     return cell
 
 
+def magicrc():
+    missing = [name for name in ("PDK_ROOT", "PDK") if not os.environ.get(name)]
+    if missing:
+        raise LayoutError(f"{' and '.join(missing)} not set")
+    kit = os.environ["PDK"]
+    rcfile = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not rcfile.is_file():
+        raise LayoutError(f"no Magic set-up at {rcfile}")
+    return rcfile
+
+
 def build(out):
     folders = {name: out / name for name in ("injector", "mag", "gds")}
     for folder in folders.values():
@@ -41,7 +52,7 @@ def build(out):
 
     gds = folders["gds"] / "injector.gds"
     gds.unlink(missing_ok=True)
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rcfile = magicrc()
     run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                          capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
     (folders["injector"] / "magic.log").write_text(run.stdout + run.stderr)
