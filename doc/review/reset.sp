@@ -1,5 +1,5 @@
 delay capacitor reset by a pd pulse, ss 85 C 1.62 V
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice ss
 .option gmin=1e-15 chgtol=1e-19
 vpd pd 0 pwl(0 0 10n 0 10.1n 1.62 {10.1n+w} 1.62 {10.2n+w} 0)
 .param w=1u

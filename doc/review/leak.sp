@@ -1,5 +1,5 @@
-off-state leakage of single devices, corner ff
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+off-state leakage of single devices
+.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice tt
 .option gmin=1e-15 chgtol=1e-19
 .param vdd=1.8
 vdd vdd 0 {vdd}
@@ -28,12 +28,13 @@ vcm c1 c1m 0
 xc1 c1m 0 c2 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .control
 set num_threads=1
+set corner = tt
 foreach t -40 27 85
   foreach v 1.62 1.8 1.98
     set temp=$t
     alter vdd dc=$v
     op
-    echo "ff T=$t V=$v p15 $&i(vp1) p25 $&i(vp2) p50 $&i(vp3) p100 $&i(vp4) n15 $&i(vn1) n25 $&i(vn2) n50 $&i(vn3) n100 $&i(vn4) clamp50mV $&i(vcm)" >> leak.out
+    echo "$corner T=$t V=$v p15=$&i(vp1) p25=$&i(vp2) p50=$&i(vp3) p100=$&i(vp4) n15=$&i(vn1) n25=$&i(vn2) n50=$&i(vn3) n100=$&i(vn4) clamp50mV=$&i(vcm)" >> leak.out
   end
 end
 quit
