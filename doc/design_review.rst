@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the pixel was reviewed against the specification before any block was drawn. Each finding is carried here with the failing case, its severity, the fix in the design and the test that covers it. Where that test belongs to a part not built yet, the part is named and its row stands in signoff/pending.
+The plan of the pixel was reviewed against the specification before any block was drawn. Each finding is carried here with the failing case, its severity, the fix in the design and the test that covers it. Where that test belongs to a part not built yet, the part is named and its row stands in signoff/pending. Findings 1 to 14 quote figures from the plan's review runs, which this repository does not hold.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - At 5 nA the pixel works in bursts, so a first period taken between two packets is 61 % short and a window of ten packets holds one or two gaps.
      - high
      - Every period and packet figure is taken over whole cycles between rising edges of FIRE.
-     - Pixel wakeup and periods benches, with one run at VRST = VREF that must fail first_period (roadmap:pixel_schematic, roadmap:measure_module).
+     - Pixel wakeup and periods benches. The first period's sensitivity to the clamp level is recorded at VRST = VREF and at VRST = VREF + 100 mV, without a pass or fail expectation (roadmap:pixel_schematic, roadmap:measure_module).
    * - 4
      - A long-channel clamp kicks INT down by 60 to 170 mV on release, and a wide VRST margin lengthens the first period by 4 to 7 %.
      - high
@@ -101,7 +101,39 @@ The plan of the pixel was reviewed against the specification before any block wa
 Review of the power-down and read-out changes
 ---------------------------------------------
 
-Findings 15 to 17 come from a second reading of the plan, without simulation, and changed it: PD also cuts the trigger's bias branch and the delay's charging current, a supply bench runs with PD high, the wakeup bench enters power-down from a running pixel, and the patterns bench adds the row-address patterns. The changed plan then went to a fresh review that was given only the specification and the changed plan. It worked concrete cases with short ngspice runs on the kit models, with device sizes of its own because no pixel schematic exists yet. Its decks are kept in blocks/pixel/review/ (delay_CORNER.sp for the charging current, leak_CORNER.sp for the off-state leakage, reset.sp for the reset of the delay capacitor, vbp2_CORNER_MODE_PIXELS.sp for the kick on VBP with the summary in vbp_summary.txt, and patterns_faults.py for the read-out faults). Its findings and the rules now held for the parts that will carry them are listed below. None of these parts is built yet, so every row stands in signoff/pending.
+Findings 15 to 17 come from a second reading of the plan, without simulation, and changed it: PD also cuts the trigger's bias branch and the delay's charging current, a supply bench runs with PD high, the wakeup bench enters power-down from a running pixel, and the patterns bench adds the row-address patterns. The changed plan then went to a fresh review that was given only the specification and the changed plan. It worked concrete cases with short ngspice runs on the kit models, with device sizes of its own because no pixel schematic exists yet. Its decks are kept in doc/review/ and listed below. Its findings and the rules now held for the parts that will carry them follow the list. None of these parts is built yet, so every row stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - file
+     - content
+     - run
+   * - vbp_kick.sp
+     - VBP of one column generator (a 1/4 um pfet_01v8 at 100 nA) released from power-down at 1 us. Four columns of 16 pixels have the trigger's branch switched in the source (mode 0), at its gate (mode 1), not switched (mode 2), and the tail and the branch switched in the drain (mode 3). A fifth column holds one pixel of mode 0.
+     - ``python3 doc/review/corner_runs.py vbp_kick > doc/review/vbp_summary.txt``
+   * - vbp_summary.txt
+     - Kick and settling times of VBP for each column at tt (27 C, 1.8 V), ss (85 C, 1.62 V) and ff (-40 C, 1.98 V).
+     - as above
+   * - delay.sp
+     - Charging current from VBP through 0.42 um wide pfet_01v8 devices of 4 um, 20 um and two of 20 um in series, at -40, 27 and 85 C and at 1.62, 1.8 and 1.98 V.
+     - ``python3 doc/review/corner_runs.py delay``
+   * - leak.sp
+     - Off-state current of 1 um wide pfet_01v8 and nfet_01v8 devices 0.15, 0.25, 0.5 and 1 um long at full drain voltage, and of a 0.42/0.15 um nfet_01v8 clamp at 50 mV, at the same temperatures and supplies.
+     - ``python3 doc/review/corner_runs.py leak``
+   * - reset.sp
+     - A 50 fF delay capacitor charged to 1.62 V and reset through a 0.42/0.15 um or a 0.42/1 um nfet_01v8 by PD pulses of 1 us down to 1 ns, at ss, 85 C and 1.62 V.
+     - ``ngspice -b reset.sp`` in a run folder
+   * - patterns_faults.py
+     - 922 read-out faults of a 16-row column run against the patterns in ascending and in alternating order, with each row read once or twice.
+     - ``python3 doc/review/patterns_faults.py``
+
+The templates vbp_kick.sp, delay.sp and leak.sp are written for tt. corner_runs.py writes one deck for each corner, marked as generated, into its own run folder under build/review/, runs ngspice on it with one thread and stops on a run that ends in error or prints an empty value. delay.sp does not run at ss, because ngspice's BSIM4 parameter check rejects the kit's ss model of the 0.42/20 um pfet_01v8 (Pclm is negative), so its currents are known at tt and ff only.
+
+In vbp_summary.txt the kick is the larger deviation of VBP, with its sign, from its value just before release, and t_1mV and t_0.36mV are the times from the release after which VBP stays within 1 mV and 0.36 mV of its value at 12 us. The file is the output of the command above.
+
+The read-out pattern set holds 12 patterns, of which 10 are distinct, because the two checkerboards equal the address-bit-0 pattern and its complement. Written in ascending order and read once, 136 of the 922 faults read no error (120 writes that also write a higher row and 16 reads that flip their own cell). With complements written in descending order 16 escape, and with every row also read twice none does.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +145,7 @@ Findings 15 to 17 come from a second reading of the plan, without simulation, an
      - fix
      - covered by
    * - 18
-     - Cutting the trigger's branch at PD doubles the kick on the shared VBP at release. With 16 pixels on one column generator, VBP rose by 158 to 168 mV and took 2.4 to 3.0 us to settle within 1 mV, longer than the 1 to 2 us clamp delay. Cutting the branch at its gate gave 340 to 363 mV. A single-pixel bench settles about 8 times faster and cannot show it.
+     - Cutting the trigger's branch at PD doubles the kick on the shared VBP at release. With 16 pixels on one column generator, VBP rose by 142 to 168 mV (ff to ss) and took 2.4 to 3.0 us to settle within 1 mV, longer than the 1 to 2 us clamp delay. Cutting the branch at its gate gave 340 to 363 mV. A single-pixel bench settles 8 to 9 times faster and cannot show it.
      - high
      - PD switches sit at the sources, never at a gate on VBP. VBP is decoupled at the column foot. The clamp delay is longer than the VBP recovery at ss.
      - Wakeup bench with VBP and VRST loaded by a lumped replica of the other 15 pixels switched by the same PD, printing the tail current when the clamp opens (roadmap:wakeup_second_frame).
@@ -123,9 +155,9 @@ Findings 15 to 17 come from a second reading of the plan, without simulation, an
      - Both are own rows of the pixel configuration, with faults that remove the branch's PD switch and the FIRE hold.
      - roadmap:pd_supply_bench, roadmap:wakeup_second_frame.
    * - 20
-     - A small delay capacitor charged from VBP needs about 30 pA (a 0.42/40 um device on VBP still gives 9.4 nA, which would need 12 to 18 pF for 1.5 us). A 0.42/0.15 um reset switch leaks 14 pA at ff, 85 C and 1.62 V, about half that current.
+     - A small delay capacitor charged from VBP needs about 30 pA (a 0.42/40 um pfet_01v8 on VBP still gives 9.4 nA at tt, 27 C and 1.8 V, which would need 12 to 18 pF for 1.5 us). A 0.42/0.15 um nfet_01v8 reset switch leaks about 14 pA at ff, 85 C and 1.62 V, about half that current. This figure and the 0.8 pA below are the 1 um wide results of leak.sp scaled by 0.42.
      - medium
-     - The charging current, its derivation and the capacitor are stated with the pixel. The reset switch leaks at least ten times less than the charging current at ff and 85 C (0.42/1 um leaks 0.8 pA).
+     - The charging current, its derivation and the capacitor are stated with the pixel. The reset switch leaks at least ten times less than the charging current at ff and 85 C (0.42/1 um leaks about 0.8 pA).
      - Wakeup bench at the ff 85 C crossing, printing the delay (roadmap:pixel_schematic, roadmap:crossings).
    * - 21
      - Written in ascending row order, a write to row i that also writes row j above it is undone by row j's own later write, so 120 of 240 such faults escape. A cell flipped by its own read escapes because every row is read once.
@@ -143,7 +175,7 @@ Findings 15 to 17 come from a second reading of the plan, without simulation, an
      - Each figure is the worse of the two.
      - Wakeup bench (roadmap:wakeup_second_frame).
    * - 24
-     - The 1 us shortest power-down and the word completely have no tolerance. A PD pulse of 1 to 2 ns leaves 0.3 to 0.9 V on the delay capacitor.
+     - The 1 us shortest power-down and the word completely have no tolerance. A PD pulse of 1 to 2 ns leaves 0.3 to 0.9 V on the delay capacitor through a 0.42/1 um reset switch.
      - low
      - At the end of power-down the delay node is below 20 mV and the comparator output within 10 mV of its rest rail. PD pulses shorter than 1 us are not allowed.
      - Wakeup bench prints both at the end of power-down (roadmap:wakeup_second_frame).
@@ -158,4 +190,4 @@ Findings 15 to 17 come from a second reading of the plan, without simulation, an
      - FIRE has its own pull-down in power-down. The power-down figure is VDD current only, and the benches model VRST's source impedance.
      - Comparator power-down bench (roadmap:comparator) and the pixel wakeup bench (roadmap:wakeup_second_frame).
 
-The review found sound the leakage headroom of the 10 nA bound (a 1/0.25 um PMOS leaks 2.2 pA at ff, 85 C and 1.62 V, a 1/0.15 um NMOS 33 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.
+The review found sound the leakage headroom of the 10 nA bound (at ff, 85 C and 1.62 V a 1/0.25 um pfet_01v8 leaks 1.79 pA, a 1/0.25 um nfet_01v8 2.2 pA and a 1/0.15 um nfet_01v8 34 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.
