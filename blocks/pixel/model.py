@@ -1,53 +1,5 @@
 #!/usr/bin/env python3
-"""Hand model of the injector packet Q0 and of the pixel period Q0 / I_DET.
-
-Q0 starts from Peizerat et al., "Pixel-level A/D conversion: comparison of
-two charge packets counting techniques", section IV, eq. (5):
-Q0 = Cox * W2 * L2 * (VB1 - VB2). To it are added the junction and overlap
-charge of the islands n12 (T1-T2) and n23 (T2-T3) and the subthreshold
-tails of the spill and the transfer. Constants come from the kit's model
-cards at the corner, sizes from the injector schematic, and nothing is
-fitted to simulation.
-
-Approximations:
-
-- A gate at VG sets the barrier level V_P = VG + |VTP(VDD - V_P)|, with
-  |VTP(Vsb)| = |vth0 + delvto| + k1 (sqrt(phis + Vsb) - sqrt(phis))
-  + (k3 - k3b Vsb) toxe phis / (Weff + w0) + kt1 (T / Tnom - 1) and vth0,
-  k1, kt1 taken from the bin. The k2, kt2, short-channel and DIBL terms
-  are dropped (together about 20 mV at L = 0.5 um).
-  phis = 0.4 + UT(Tnom) ln(ndep / ni) + phin with ni = 1.45e10 cm^-3.
-- Channel charge and current follow one charge-based (EKV) description,
-  so the barrier of the current and the threshold of the charge coincide:
-  (V - V_P) / UT = 2 q + ln q, charge 2 n Cox UT q per area, current
-  I_spec (q_s^2 + q_s - q_d^2 - q_d), I_spec = 2 n mu Cox (Weff / Leff) UT^2,
-  mu = u0 (T / Tnom)^ute. The cards' separate current and charge offsets
-  (voff, voffcv, noff) and the field terms of the mobility (ua, ub, uc)
-  are not carried. Far below its barrier a node discharged through a
-  fixed gate falls by UT ln(10) per decade of time, because the body
-  effect cancels n.
-- n = 1 + nfactor eps_si / (Xdep Cox) at each barrier level. The cit and
-  cdsc terms (below 0.2 % of n) are dropped.
-- Cox = epsrox eps0 / toxe. The corners move the oxide only in cgso, cgdo
-  and cgsl, and u0 not at all, because the kit's deltox and mulu0 lines
-  are commented out.
-- Junctions are p+ in the n-well at VDD: area, sidewall and gate-edge
-  terms as in BSIM4 (perimeter less the gate edge when permod = 1), each
-  (1 + Vr / pb)^-m with its temperature coefficients. The cards give
-  source values only, which BSIM4 also uses for the drain.
-- Each diffusion edge under a gate has the overlap (cgso + cgsl + cf) Wcv,
-  independent of bias.
-- The fill leaves the strip at VDD. In the spill T2 is on, so the strip
-  discharges as one node through T1 into PHI1 at 0 V. The transfer starts
-  with PHI2 stepping from VDD to 0 V, which kicks n23 down through T3's
-  overlap. Then n12 discharges through T2 into n23, and n23 through T3
-  into INT. T2's channel charge is split evenly between its two ends, the
-  channel charge of T1 and T3 is left out, and the phases are ideal steps.
-- The parts of Q0 are the changes of each store between the end of the
-  spill and the end of the transfer. The subthreshold terms are the
-  charge moved beyond the barrier levels: by the spill below V_P1, by the
-  transfer below V_P2 (n12 and T2) and below V_P3 (n23).
-"""
+"""Hand model of the injector packet Q0 and of the pixel period Q0 / I_DET."""
 
 import argparse
 import ast
@@ -81,6 +33,8 @@ TEMP_RANGE_C = (-40.0, 125.0)
 VDD_RANGE = (1.6, 2.0)
 VINT_MARGIN = 0.1
 SCHEMATIC = Path(__file__).resolve().parents[1] / "injector" / "injector.sch"
+BENCH = Path(__file__).resolve().parents[2] / "cace" / "benches" / "injector.sp"
+BIASES = ("vb1", "vb2", "vint")
 
 
 class ModelError(Exception):
@@ -528,6 +482,31 @@ def device_constants(kit, width_um, length_um, temperature):
     )
 
 
+# bench
+
+def bench_biases(path=BENCH):
+    """VB1, VB2 and V_INT (V) from the .param line of the injector bench."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"injector bench not found: {path}")
+    found = {}
+    for line in _logical_lines(path.read_text()):
+        if line.split()[0].lower() != ".param":
+            continue
+        for name, value in _assignments(line[6:]).items():
+            if name not in BIASES:
+                continue
+            if name in found:
+                raise ModelError(f"{path}: .param {name} is given twice")
+            if not re.fullmatch(r"\d+(\.\d*)?|\.\d+", value):
+                raise ModelError(f"{path}: .param {name}={value!r} is not a plain number (V)")
+            found[name] = float(value)
+    missing = [name for name in BIASES if name not in found]
+    if missing:
+        raise ModelError(f"{path}: no .param {', '.join(missing)}")
+    return found
+
+
 # device physics
 
 def charge_q(u):
@@ -652,11 +631,17 @@ def discharge(rate, start, duration):
     return result.y[:, -1]
 
 
-def packet(corner="tt", vb1=0.45, vb2=0.25, vdd=None, temperature_c=None, spill_s=12e-9,
-           transfer_s=6e-9, vint=0.5, idet=5e-9, schematic=SCHEMATIC, pdk_root=None, kit="sky130A"):
-    """Q0 with its parts, and the period Q0 / I_DET."""
+def packet(corner="tt", vb1=None, vb2=None, vdd=None, temperature_c=None, spill_s=12e-9,
+           transfer_s=6e-9, vint=None, idet=5e-9, schematic=SCHEMATIC, pdk_root=None, kit="sky130A",
+           bench=BENCH):
+    """Q0 with its parts, and the period Q0 / I_DET. Biases left out are the bench's."""
     if corner not in CORNERS:
         raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    if None in (vb1, vb2, vint):
+        biases = bench_biases(bench)
+        vb1 = biases["vb1"] if vb1 is None else vb1
+        vb2 = biases["vb2"] if vb2 is None else vb2
+        vint = biases["vint"] if vint is None else vint
     vdd = CORNERS[corner][0] if vdd is None else vdd
     temperature_c = CORNERS[corner][1] if temperature_c is None else temperature_c
     check_inputs(vb1, vb2, vdd, temperature_c, spill_s, transfer_s, vint, idet)
@@ -754,22 +739,27 @@ def packet(corner="tt", vb1=0.45, vb2=0.25, vdd=None, temperature_c=None, spill_
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Hand model of the injector packet Q0 and the pixel period.")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
-    parser.add_argument("--vb1", type=float, default=0.45, help="T1 gate (V)")
-    parser.add_argument("--vb2", type=float, default=0.25, help="T2 gate (V)")
+    parser.add_argument("--vb1", type=float, help="T1 gate (V), the bench's by default")
+    parser.add_argument("--vb2", type=float, help="T2 gate (V), the bench's by default")
     parser.add_argument("--vdd", type=float, help="supply (V), the corner's by default")
     parser.add_argument("--temp", type=float, help="temperature (C), the corner's by default")
     parser.add_argument("--spill", type=float, default=12.0, help="spill time (ns)")
     parser.add_argument("--transfer", type=float, default=6.0, help="transfer time (ns)")
-    parser.add_argument("--vint", type=float, default=0.5, help="integration node (V)")
+    parser.add_argument("--vint", type=float, help="integration node (V), the bench's by default")
     parser.add_argument("--idet", type=float, default=5.0, help="detector current (nA)")
     parser.add_argument("--schematic", default=str(SCHEMATIC))
+    parser.add_argument("--bench", default=str(BENCH), help="bench whose .param line gives the biases")
     parser.add_argument("--pdk-root", help="kit root, $PDK_ROOT by default")
     parser.add_argument("--kit", default="sky130A")
     args = parser.parse_args(argv)
 
     try:
-        result = packet(args.corner, args.vb1, args.vb2, args.vdd, args.temp, args.spill * 1e-9,
-                        args.transfer * 1e-9, args.vint, args.idet * 1e-9, args.schematic,
+        biases = bench_biases(args.bench) if None in (args.vb1, args.vb2, args.vint) else {}
+        vb1 = biases["vb1"] if args.vb1 is None else args.vb1
+        vb2 = biases["vb2"] if args.vb2 is None else args.vb2
+        vint = biases["vint"] if args.vint is None else args.vint
+        result = packet(args.corner, vb1, vb2, args.vdd, args.temp, args.spill * 1e-9,
+                        args.transfer * 1e-9, vint, args.idet * 1e-9, args.schematic,
                         args.pdk_root, args.kit)
     except ModelError as error:
         print(f"model: {error}", file=sys.stderr)
@@ -777,7 +767,7 @@ def main(argv=None):
 
     vdd = args.vdd if args.vdd is not None else CORNERS[args.corner][0]
     temp = args.temp if args.temp is not None else CORNERS[args.corner][1]
-    print(f"corner {args.corner}, VDD {vdd:.2f} V, {temp:g} C, VB1 {args.vb1} V, VB2 {args.vb2} V, "
+    print(f"corner {args.corner}, VDD {vdd:.2f} V, {temp:g} C, VB1 {vb1} V, VB2 {vb2} V, V_INT {vint} V, "
           f"spill {args.spill:g} ns, transfer {args.transfer:g} ns, bins {', '.join(sorted(set(result.bins.values())))}")
     print()
     print("| part | electrons | share |")
