@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := signoff/pixel.toml
 
-.PHONY: all build netlists layouts signoff test pytest clean
+.PHONY: all build netlists layouts signoff test pytest model clean
 
 all: build signoff
 
@@ -47,6 +47,9 @@ signoff: build $(VENV)/.done
 
 pytest: $(VENV)/.done
 	$(PY) -m pytest -q
+
+model: $(VENV)/.done
+	$(PY) blocks/pixel/model.py $(MODEL_ARGS)
 
 test: build pytest signoff
 

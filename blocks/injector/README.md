@@ -53,7 +53,7 @@ The rows of the injector in signoff/pixel.toml hold the packet, the packet with 
 
 The leakage at 85 C is almost all sidewall current of the contacted INT end of T3, and by itself it exceeds the pixel's net budget of 0.25 pA. It must be balanced at the pixel level by MDI's n+ drain, which leaks the other way.
 
-The hand model (`python3 blocks/pixel/model.py --corner tt --vb1 0.5 --vb2 0.3`) gives 2092 e at tt, 4.9 % above the extracted testbench. It carries neither the separate current and charge offsets of the kit's pfet cards nor the mobility field terms, and its spill and transfer tails are weaker than the simulated ones.
+The hand model (`make model`, which runs it at tt with VB1, VB2 and V_INT taken from the `.param` line of cace/benches/injector.sp) gives 2092 e at tt, 4.9 % above the extracted testbench. It carries neither the separate current and charge offsets of the kit's pfet cards nor the mobility field terms, and its spill and transfer tails are weaker than the simulated ones.
 
 ## Sizing
 
