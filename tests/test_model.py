@@ -319,7 +319,7 @@ def test_command_line(tmp_path, capsys):
 
 BENCH = """injector charge packet
 
-.param vb1=0.45 vb2=0.25 vint=0.4
+.param vb1=0.45 vb2=0.2 vint=0.4
 .param fill=4n spill=12n transfer=6n period=60n lead=2n edge=0.3n
 xdut PHI1 PHI2 VB1 VB2 INT VDD injector
 .control
@@ -344,18 +344,18 @@ def test_committed_bench_biases():
 def test_default_biases_from_bench(tmp_path):
     path = schematic(tmp_path)
     result = model.packet("tt", schematic=path, bench=bench(tmp_path))
-    assert result.eq5_e == pytest.approx(2139.99, abs=0.01)
+    assert result.eq5_e == pytest.approx(2675.0, abs=0.1)
     assert result.levels["V_P1"] == pytest.approx(barrier(0.45, 300.15), abs=1e-6)
-    explicit = model.packet("tt", 0.45, 0.25, vint=0.4, schematic=path, bench=tmp_path / "none.sp")
+    explicit = model.packet("tt", 0.45, 0.2, vint=0.4, schematic=path, bench=tmp_path / "none.sp")
     assert result.q0_e == pytest.approx(explicit.q0_e, rel=1e-12)
-    assert model.bench_biases(bench(tmp_path)) == {"vb1": 0.45, "vb2": 0.25, "vint": 0.4}
+    assert model.bench_biases(bench(tmp_path)) == {"vb1": 0.45, "vb2": 0.2, "vint": 0.4}
     with pytest.raises(model.ModelError, match="V_INT 0.96 V"):
         model.packet("tt", schematic=path, bench=bench(tmp_path, "vint=0.4", "vint=0.96"))
 
 
 @pytest.mark.parametrize("old, new, message", [
-    (".param vb1=0.45 vb2=0.25 vint=0.4\n", "", "no .param vb1, vb2, vint"),
-    ("vb2=0.25 ", "", "no .param vb2"),
+    (".param vb1=0.45 vb2=0.2 vint=0.4\n", "", "no .param vb1, vb2, vint"),
+    ("vb2=0.2 ", "", "no .param vb2"),
     ("vb1=0.45", "vb1=0.45x", r"vb1='0.45x' is not a plain number"),
     ("vb1=0.45", "vb1=", r"vb1='' is not a plain number"),
     ("vint=0.4", "vint={vdd/4}", r"vint='\{vdd/4\}' is not a plain number"),
