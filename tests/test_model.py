@@ -404,3 +404,10 @@ def test_against_injector_study(tmp_path, w2, spill, transfer, study):
     # the periods bench judges the simulated period against this model with a 20 % limit
     result = model.packet("tt", 0.45, 0.25, spill_s=spill, transfer_s=transfer, schematic=path)
     assert abs(result.q0_e / study - 1) < 0.20
+
+
+@pytest.mark.parametrize("variable", ["PDK", "PDK_ROOT"])
+def test_kit_from_environment(tmp_path, monkeypatch, variable):
+    monkeypatch.delenv(variable)
+    with pytest.raises(model.ModelError, match=f"{variable} is not set"):
+        model.packet("tt", schematic=schematic(tmp_path))

@@ -300,8 +300,7 @@ class Kit:
     bins: list
 
 
-@lru_cache(maxsize=8)
-def read_kit(corner, pdk_root=None, kit="sky130A"):
+def read_kit(corner, pdk_root=None, kit=None):
     """Global parameters and the binned pfet_01v8 cards of one corner.
 
     The combined library's .lib section is read with the files it includes
@@ -312,6 +311,14 @@ def read_kit(corner, pdk_root=None, kit="sky130A"):
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise ModelError("PDK_ROOT is not set and no kit path was given")
+    kit = kit or os.environ.get("PDK")
+    if not kit:
+        raise ModelError("PDK is not set and no kit name was given")
+    return _read_kit(corner, str(root), kit)
+
+
+@lru_cache(maxsize=8)
+def _read_kit(corner, root, kit):
     library = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise ModelError(f"no model library at {library}")
@@ -632,7 +639,7 @@ def discharge(rate, start, duration):
 
 
 def packet(corner="tt", vb1=None, vb2=None, vdd=None, temperature_c=None, spill_s=12e-9,
-           transfer_s=6e-9, vint=None, idet=5e-9, schematic=SCHEMATIC, pdk_root=None, kit="sky130A",
+           transfer_s=6e-9, vint=None, idet=5e-9, schematic=SCHEMATIC, pdk_root=None, kit=None,
            bench=BENCH):
     """Q0 with its parts, and the period Q0 / I_DET. Biases left out are the bench's."""
     if corner not in CORNERS:
@@ -750,7 +757,7 @@ def main(argv=None):
     parser.add_argument("--schematic", default=str(SCHEMATIC))
     parser.add_argument("--bench", default=str(BENCH), help="bench whose .param line gives the biases")
     parser.add_argument("--pdk-root", help="kit root, $PDK_ROOT by default")
-    parser.add_argument("--kit", default="sky130A")
+    parser.add_argument("--kit", help="kit name, $PDK by default")
     args = parser.parse_args(argv)
 
     try:

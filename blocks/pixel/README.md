@@ -16,7 +16,7 @@ VB1, VB2 and V_INT are read from the `.param vb1 vb2 vint` line of cace/benches/
 | --spill, --transfer (ns) | 12 and 6 |
 | --idet (nA) | 5 |
 | --schematic, --bench | blocks/injector/injector.sch, cace/benches/injector.sp |
-| --pdk-root, --kit | $PDK_ROOT, sky130A |
+| --pdk-root, --kit | $PDK_ROOT, $PDK |
 
 The model accepts -40 to 125 C and a VDD of 1.6 to 2.0 V, and requires 0 < VB2 < VB1 < VDD, positive phase times and I_DET, and a V_INT at least 0.1 V below the barrier of T3. It prints Q0 split by store (T2 channel, n12 island, n23 island, overlaps and the PHI2 kick) and by level (the packet between the barrier levels and the three subthreshold tails), eq. (5) alone, the barrier and end levels, the T2 share and the period.
 
