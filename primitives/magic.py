@@ -1,5 +1,8 @@
 import math
+import os
 import re
+import subprocess
+from pathlib import Path
 
 from .rules import GRID, LAYERS
 
@@ -84,3 +87,34 @@ class Cell:
         lines += ["", f"save {self.name}", f"cd {{{gds_folder}}}", f"gds write {self.name}",
                   "quit -noprompt", ""]
         return "\n".join(lines)
+
+
+def magicrc():
+    missing = [name for name in ("PDK_ROOT", "PDK") if not os.environ.get(name)]
+    if missing:
+        raise LayoutError(f"{' and '.join(missing)} not set")
+    kit = os.environ["PDK"]
+    rcfile = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
+    if not rcfile.is_file():
+        raise LayoutError(f"no Magic set-up at {rcfile}")
+    return rcfile
+
+
+def write_gds(cell, build, work):
+    """runs the cell through Magic into build/mag and build/gds; script and log stay in work"""
+    folders = [work, build / "mag", build / "gds"]
+    for folder in folders:
+        folder.mkdir(parents=True, exist_ok=True)
+    script = work / f"{cell.name}.tcl"
+    script.write_text(cell.tcl(folders[1], folders[2]))
+
+    gds = folders[2] / f"{cell.name}.gds"
+    gds.unlink(missing_ok=True)
+    rcfile = magicrc()
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                         capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
+    log = work / "magic.log"
+    log.write_text(run.stdout + run.stderr)
+    if run.returncode or not gds.exists():
+        raise LayoutError(f"magic did not write {gds}, see {log}")
+    return gds

@@ -1,13 +1,11 @@
 import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip  # noqa: E402
+from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, write_gds  # noqa: E402
 
 SIZES = {"W1": 0.42, "W2": 0.42, "W3": 0.42, "L": 0.5}
 
@@ -30,35 +28,8 @@ def draw():
     return cell
 
 
-def magicrc():
-    missing = [name for name in ("PDK_ROOT", "PDK") if not os.environ.get(name)]
-    if missing:
-        raise LayoutError(f"{' and '.join(missing)} not set")
-    kit = os.environ["PDK"]
-    rcfile = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "magic" / f"{kit}.magicrc"
-    if not rcfile.is_file():
-        raise LayoutError(f"no Magic set-up at {rcfile}")
-    return rcfile
-
-
 def build(out):
-    folders = {name: out / name for name in ("injector", "mag", "gds")}
-    for folder in folders.values():
-        folder.mkdir(parents=True, exist_ok=True)
-
-    cell = draw()
-    script = folders["injector"] / "injector.tcl"
-    script.write_text(cell.tcl(folders["mag"], folders["gds"]))
-
-    gds = folders["gds"] / "injector.gds"
-    gds.unlink(missing_ok=True)
-    rcfile = magicrc()
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                         capture_output=True, text=True, timeout=300, stdin=subprocess.DEVNULL)
-    (folders["injector"] / "magic.log").write_text(run.stdout + run.stderr)
-    if run.returncode or not gds.exists():
-        raise LayoutError(f"magic did not write {gds}, see {folders['injector'] / 'magic.log'}")
-    return gds
+    return write_gds(draw(), out, out / "injector")
 
 
 def main():
