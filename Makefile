@@ -12,7 +12,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := injector
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-CONFIGS := signoff/pixel.toml
+CONFIGS := signoff/pixel.toml signoff/primitives.toml
 
 .PHONY: all build netlists layouts signoff test pytest clean
 
@@ -22,7 +22,7 @@ build: netlists layouts
 
 netlists: $(NETLISTS)
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) build/primitives/.done
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -39,6 +39,11 @@ build/netlist/%.spice: blocks/$$*/$$*.sch
 
 build/gds/injector.gds: blocks/injector/layout.py $(wildcard primitives/*.py)
 	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/injector/layout.py
+
+# test cells of the primitives, one GDS each
+build/primitives/.done: $(wildcard tests/cases/primitives/*.py) $(wildcard primitives/*.py)
+	$(PYTHON) tests/cases/primitives/layout.py
+	touch $@
 
 signoff: build $(VENV)/.done
 	@for config in $(CONFIGS); do \

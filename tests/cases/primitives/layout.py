@@ -1,0 +1,148 @@
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+sys.path[:0] = [str(ROOT), str(HERE)]
+
+from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
+from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, mosfet, write_gds  # noqa: E402
+from primitives.magic import to_nm, to_um  # noqa: E402
+
+CLEAR = to_nm(RULES["difftap.3"])
+CUT = to_nm(RULES["mcon.1"])
+
+# Magic draws via1 as 0.26 um with its enclosures; metal1 and metal2 need 0.03 um more on
+# two opposite sides, which are taken in y throughout
+VIA = 260
+VIA_EXTRA = 30
+
+
+def nm(box):
+    return tuple(to_nm(v) for v in box)
+
+
+def contact(cell, strip, via):
+    """mcon in the middle of a diffusion's li and its metal1 pad, with via1 over it if asked"""
+    x0, y0, x1, y1 = nm(strip)
+    cut_y = (y0 + y1 - CUT) // 10 * 5
+    cell.paint_nm("mcon", x0, cut_y, x0 + CUT, cut_y + CUT)
+    inset = (VIA - CUT) // 2
+    hole = (x0 - inset, cut_y - inset, x1 + inset, cut_y + CUT + inset)
+    margin = to_nm(RULES["met1.5"])
+    pad = (x0 - margin, hole[1] - VIA_EXTRA, x1 + margin, hole[3] + VIA_EXTRA)
+    cell.paint_nm("metal1", *pad)
+    if via:
+        cell.paint_nm("via1", *hole)
+    return pad, hole
+
+
+def wire_mosfet(cell, name):
+    spec = MOSFETS.get(name) or SIDE_TAPS[name]
+    fet = mosfet(cell, spec["device"], spec["width"], spec["length"], spec["fingers"], spec["dummies"])
+    nets = diffusion_nets(spec["fingers"], spec["dummies"])
+    pads = {"S": [], "D": [], "B": []}
+    holes = {"S": [], "D": []}
+    for strip, net in zip(fet["diffusions"], nets):
+        pad, hole = contact(cell, strip, net != "B")
+        pads[net].append(pad)
+        if net != "B":
+            holes[net].append(hole)
+
+    # sources down and drains up on metal2, each to its own bar
+    x0, y0, x1, y1 = nm(fet["bbox"])
+    for net, bar in (("S", (y0 - VIA, y0)), ("D", (y1, y1 + VIA))):
+        column = holes[net]
+        for hole in column:
+            if net == "S":
+                cell.paint_nm("metal2", hole[0], bar[0], hole[2], hole[3] + VIA_EXTRA)
+            else:
+                cell.paint_nm("metal2", hole[0], hole[1] - VIA_EXTRA, hole[2], bar[1])
+        cell.paint_nm("metal2", column[0][0], bar[0], column[-1][2], bar[1])
+    return fet, pads
+
+
+def draw_mosfet(name):
+    cell = Cell(name)
+    fet, pads = wire_mosfet(cell, name)
+    kind = "p" if MOSFETS[name]["device"] == "nfet_01v8" else "n"
+    x0, y0, x1, y1 = cell.bbox_nm(set(shape[0] for shape in cell.shapes) - {"nwell"})
+    ring = guard_ring(cell, kind, to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
+
+    # dummies: gates and outer diffusions to the ring
+    bottom, _, left, right = (nm(side) for side in ring["metal"])
+    if pads["B"]:
+        first, last = pads["B"]
+        cell.paint_nm("metal1", left[2], first[1], first[0], first[3])
+        cell.paint_nm("metal1", last[2], last[1], right[0], last[3])
+    for pad in fet["dummy_gates"]:
+        pad = nm(pad)
+        cell.paint_nm("metal1", pad[0], bottom[3], pad[2], pad[1])
+
+    labels(cell, name, {"D": pads["D"][0], "G": nm(fet["gate"]), "S": pads["S"][0], "B": bottom})
+    return cell
+
+
+def draw_side_tap(name):
+    cell = Cell(name)
+    fet, pads = wire_mosfet(cell, name)
+    x0, y0, x1, y1 = cell.bbox_nm(set(shape[0] for shape in cell.shapes) - {"nwell"})
+    width = to_nm(0.29)
+    opening = to_nm(0.39)
+    left = x1 + CLEAR + width
+    ring = guard_ring(cell, "n", to_um((left, y0, left + opening, y1)))
+    labels(cell, name, {"D": pads["D"][0], "G": nm(fet["gate"]), "S": pads["S"][0],
+                        "B": nm(ring["metal"][0])})
+    return cell
+
+
+def draw_strip(name):
+    cell = Cell(name)
+    spec = STRIPS[name]
+    strip = injector_strip(cell, spec["widths"], spec["length"])
+    x0, y0, x1, y1 = nm(strip["bbox"])
+    ring = guard_ring(cell, "n", to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
+    vb1, vb2, phi2 = (nm(pad) for pad in strip["gates"])
+    phi1, out = (nm(pad) for pad in strip["ends"])
+    labels(cell, name, {"PHI1": phi1, "PHI2": phi2, "VB1": vb1, "VB2": vb2, "INT": out,
+                        "VDD": nm(ring["metal"][0])})
+    return cell
+
+
+def labels(cell, name, boxes):
+    for port in PORTS[name]:
+        cell.label(port, "metal1", to_um(boxes[port]), port=True)
+
+
+def draw(name):
+    if name in MOSFETS:
+        return draw_mosfet(name)
+    if name in SIDE_TAPS:
+        return draw_side_tap(name)
+    if name in STRIPS:
+        return draw_strip(name)
+    raise LayoutError(f"no test cell {name!r}")
+
+
+def build(out, names):
+    cells = [draw(name) for name in names]
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        return list(pool.map(lambda cell: write_gds(cell, out, out / "primitives" / cell.name), cells))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=ROOT / "build")
+    parser.add_argument("cells", nargs="*", default=list(PORTS))
+    arguments = parser.parse_args()
+    try:
+        for gds in build(arguments.out.resolve(), arguments.cells):
+            print(gds)
+    except LayoutError as error:
+        sys.exit(f"primitives: {error}")
+
+
+if __name__ == "__main__":
+    main()

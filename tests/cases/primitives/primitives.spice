@@ -1,0 +1,121 @@
+* test cells of the layout primitives, written by schematic.py from grid.py
+
+.subckt nfet_l015_f1 D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt nfet_l015_f1_dummies D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDL S B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDR D B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt nfet_l015_f4 D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF2 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF3 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF4 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt nfet_l015_f4_dummies D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF2 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF3 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XF4 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDL S B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDR S B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt nfet_l050_f1 D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt nfet_l050_f1_dummies D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XDL S B B B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XDR D B B B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt nfet_l050_f4 D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF2 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF3 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF4 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt nfet_l050_f4_dummies D G S B
+XF1 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF2 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF3 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XF4 D G S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XDL S B B B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+XDR S B B B sky130_fd_pr__nfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt pfet_l015_f1 D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt pfet_l015_f1_dummies D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XDL S B B B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XDR D B B B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt pfet_l015_f4 D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF2 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF3 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF4 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt pfet_l015_f4_dummies D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF2 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF3 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XF4 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XDL S B B B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+XDR S B B B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt pfet_l050_f1 D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt pfet_l050_f1_dummies D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XDL S B B B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XDR D B B B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt pfet_l050_f4 D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF2 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF3 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF4 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt pfet_l050_f4_dummies D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF2 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF3 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XF4 D G S B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XDL S B B B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XDR S B B B sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt pfet_side_tap D G S B
+XF1 D G S B sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt strip_drawn PHI1 PHI2 VB1 VB2 INT VDD
+XT1 n12 VB1 PHI1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XT2 n23 VB2 n12 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XT3 INT PHI2 n23 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends
+
+.subckt strip_wide_t1 PHI1 PHI2 VB1 VB2 INT VDD
+XT1 n12 VB1 PHI1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XT2 n23 VB2 n12 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+XT3 INT PHI2 n23 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
+.ends

@@ -1,0 +1,50 @@
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+
+from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
+
+OUTPUT = HERE / "primitives.spice"
+MODEL = "sky130_fd_pr__{}"
+
+
+def device(name, drain, gate, source, bulk, model, width, length):
+    return f"X{name} {drain} {gate} {source} {bulk} {MODEL.format(model)} L={length:g} W={width:g}"
+
+
+def mosfet_lines(spec):
+    args = spec["device"], spec["width"], spec["length"]
+    lines = [device(f"F{k + 1}", "D", "G", "S", "B", *args) for k in range(spec["fingers"])]
+    if spec["dummies"]:
+        nets = diffusion_nets(spec["fingers"], spec["dummies"])
+        lines.append(device("DL", nets[1], "B", "B", "B", *args))
+        lines.append(device("DR", nets[-2], "B", "B", "B", *args))
+    return lines
+
+
+def strip_lines(spec):
+    (w1, w2, w3), length = spec["widths"], spec["length"]
+    return [device("T1", "n12", "VB1", "PHI1", "VDD", "pfet_01v8", w1, length),
+            device("T2", "n23", "VB2", "n12", "VDD", "pfet_01v8", w2, length),
+            device("T3", "INT", "PHI2", "n23", "VDD", "pfet_01v8", w3, length)]
+
+
+def text():
+    lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
+    for name, ports in PORTS.items():
+        lines.append(f".subckt {name} {' '.join(ports)}")
+        if name in MOSFETS or name in SIDE_TAPS:
+            lines += mosfet_lines(MOSFETS.get(name) or SIDE_TAPS[name])
+        elif name in STRIPS:
+            lines += strip_lines(STRIPS[name])
+        else:
+            raise ValueError(f"no schematic for test cell {name}")
+        lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    OUTPUT.write_text(text())
+    print(OUTPUT)
