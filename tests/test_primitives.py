@@ -1,6 +1,12 @@
+import importlib.util
+import sys
+import tomllib
+from pathlib import Path
+
 import pytest
 
 from primitives import Cell, LayoutError, guard_ring, injector_strip, mosfet
+from primitives.devices import gate_head, head_width, well
 
 
 def boxes(cell, layer):
@@ -163,3 +169,156 @@ def test_ring_closed():
     assert ring["outer"] == pytest.approx((-0.29, -0.29, 2.29, 1.29))
     assert len(boxes(cell, "mcon")) == 4 and not boxes(cell, "nwell")
     assert len(boxes(cell, "metal1")) == 4 and len(boxes(cell, "psc")) == 4
+
+
+# well grown to nwell.1
+
+def test_narrow_pfet_well():
+    cell = Cell("t")
+    fet = mosfet(cell, "pfet_01v8", 0.42, 0.15)
+    assert boxes(cell, "nwell") == [pytest.approx((-0.18, -0.21, 0.86, 0.63))]
+    assert fet["well"] == pytest.approx((-0.18, -0.21, 0.86, 0.63))
+
+
+def test_nfet_has_no_well():
+    cell = Cell("t")
+    assert mosfet(cell, "nfet_01v8", 0.42, 0.15)["well"] is None
+    assert not boxes(cell, "nwell")
+
+
+@pytest.mark.parametrize("box, expected", [
+    ((0, 0, 300, 420), (-0.27, -0.21, 0.57, 0.63)),
+    ((0, 0, 420, 300), (-0.21, -0.27, 0.63, 0.57)),
+    ((0, 0, 480, 480), (-0.18, -0.18, 0.66, 0.66)),
+    ((0, 0, 475, 485), (-0.185, -0.18, 0.66, 0.665)),
+])
+def test_well_growth_both_directions(box, expected):
+    cell = Cell("t")
+    well(cell, box)
+    assert boxes(cell, "nwell") == [pytest.approx(expected)]
+
+
+# island against the width step
+
+def gate_edges(cell):
+    return sorted({(b[0], b[2]) for b in boxes(cell, "poly") if b[1] < 0})
+
+
+@pytest.mark.parametrize("widths, island, gaps", [
+    ((1.0, 0.42, 0.42), 0.4, (0.4, 0.4)),
+    ((1.0, 0.42, 0.42), 0.21, (0.325, 0.21)),
+    ((0.42, 0.42, 1.0), 0.4, (0.4, 0.4)),
+    ((0.42, 0.42, 1.0), 0.21, (0.21, 0.325)),
+    ((1.0, 0.42, 0.42), 0.33, (0.33, 0.33)),
+    ((1.0, 0.42, 0.42), 0.32, (0.325, 0.32)),
+])
+def test_island_against_step(widths, island, gaps):
+    cell, _ = strip(widths, island=island)
+    gates = gate_edges(cell)
+    assert [b[0] - a[1] for a, b in zip(gates, gates[1:])] == pytest.approx(gaps)
+    assert gates[0] == pytest.approx((0.265, 0.765))
+
+
+# gate heads of short gates
+
+@pytest.mark.parametrize("length, width", [(0.15, 0.27), (0.26, 0.27), (0.27, 0.27), (0.28, 0.28)])
+def test_head_width(length, width):
+    assert head_width(round(length * 1000)) == round(width * 1000)
+
+
+def test_short_heads_clear_neighbour_caps():
+    cell, _ = strip(length=0.15)
+    heads = sorted((b for b in boxes(cell, "poly") if b[2] - b[0] == pytest.approx(0.27)),
+                   key=lambda b: b[0])
+    assert heads[0] == pytest.approx((0.205, 0.76, 0.475, 1.09))
+    assert heads[1] == pytest.approx((0.565, -0.67, 0.835, -0.34))
+    cap_top, cap_bottom = 0.42 + 0.13, -0.13
+    assert heads[0][1] - cap_top == pytest.approx(0.21)
+    assert cap_bottom - heads[1][3] == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("length, below", [(0.265, 1), (0.27, 0)])
+def test_heads_alternate_below_limit(length, below):
+    cell, _ = strip(length=length)
+    assert len([b for b in boxes(cell, "pc") if b[1] < 0]) == below
+
+
+@pytest.mark.parametrize("space, near", [(0, -0.19), (300, -0.3)])
+def test_head_space_against_contact_space(space, near):
+    cell = Cell("t")
+    gate_head(cell, "nfet_01v8", 0, 150, 0, False, space)
+    assert boxes(cell, "pc")[0][3] == pytest.approx(near)
+
+
+def test_dummy_head_clears_first_finger():
+    cell = Cell("t")
+    mosfet(cell, "nfet_01v8", 0.42, 0.15, fingers=1, dummies=True)
+    heads = sorted((b for b in boxes(cell, "poly") if b[2] - b[0] == pytest.approx(0.27)),
+                   key=lambda b: b[0])
+    assert heads[0] == pytest.approx((0.205, -0.44, 0.475, -0.11))
+    assert 0.695 - heads[0][2] == pytest.approx(0.22)
+
+
+# dummies and fingers
+
+@pytest.mark.parametrize("fingers, dummies, gates, right", [
+    (1, False, (0.265,), 0.68),
+    (1, True, (0.265, 0.695, 1.125), 1.54),
+    (4, False, (0.265, 0.695, 1.125, 1.555), 1.97),
+    (4, True, (0.265, 0.695, 1.125, 1.555, 1.985, 2.415), 2.83),
+])
+def test_fingers_and_dummies(fingers, dummies, gates, right):
+    cell = Cell("t")
+    fet = mosfet(cell, "nfet_01v8", 0.42, 0.15, fingers=fingers, dummies=dummies)
+    crossing = sorted(b[0] for b in boxes(cell, "poly") if b[1] == pytest.approx(-0.13))
+    assert crossing == pytest.approx(gates)
+    assert boxes(cell, "ndiff") == [pytest.approx((0, 0, right, 0.42))]
+    assert len(fet["diffusions"]) == len(gates) + 1 == len(boxes(cell, "ndc"))
+    assert len(fet["dummy_gates"]) == 2 * dummies
+    assert len(boxes(cell, "pc")) == fingers + 2 * dummies
+
+
+# test cells of the signoff grid
+
+CASES = Path(__file__).parent / "cases" / "primitives"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(f"primitive_cases_{name}", CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.path.insert(0, str(CASES))
+    try:
+        spec.loader.exec_module(module)
+    finally:
+        sys.path.remove(str(CASES))
+    return module
+
+
+@pytest.mark.parametrize("fingers, dummies, nets", [
+    (1, False, ["S", "D"]),
+    (1, True, ["B", "S", "D", "B"]),
+    (4, True, ["B", "S", "D", "S", "D", "S", "B"]),
+])
+def test_diffusion_nets(fingers, dummies, nets):
+    assert load("grid").diffusion_nets(fingers, dummies) == nets
+
+
+def test_schematic_is_current():
+    assert (CASES / "primitives.spice").read_text() == load("schematic").text()
+
+
+def test_configuration_lists_grid():
+    config = tomllib.loads((CASES.parents[2] / "signoff" / "primitives.toml").read_text())
+    assert config["library"]["cells"] == list(load("grid").CELLS)
+
+
+def test_cells_labelled_in_port_order():
+    layout, grid = load("layout"), load("grid")
+    for name in grid.CELLS:
+        cell = layout.draw(name)
+        assert [text for text, _, _, index in cell.labels if index] == list(grid.PORTS[name])
+
+
+def test_unknown_test_cell():
+    with pytest.raises(LayoutError, match="no test cell 'nokit'"):
+        load("layout").draw("nokit")
