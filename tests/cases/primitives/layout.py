@@ -9,6 +9,7 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 
 from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, mosfet, write_gds  # noqa: E402
+from primitives.devices import PAD  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 CLEAR = to_nm(RULES["difftap.3"])
@@ -18,6 +19,7 @@ CUT = to_nm(RULES["mcon.1"])
 # two opposite sides, which are taken in y throughout
 VIA = 260
 VIA_EXTRA = 30
+OPENING = 390
 
 
 def nm(box):
@@ -43,6 +45,8 @@ def wire_mosfet(cell, name):
     spec = MOSFETS.get(name) or SIDE_TAPS[name]
     fet = mosfet(cell, spec["device"], spec["width"], spec["length"], spec["fingers"], spec["dummies"])
     nets = diffusion_nets(spec["fingers"], spec["dummies"])
+    if len(nets) != len(fet["diffusions"]):
+        raise LayoutError(f"{name}: mosfet drew {len(fet['diffusions'])} diffusions, the grid wires {len(nets)}")
     pads = {"S": [], "D": [], "B": []}
     holes = {"S": [], "D": []}
     for strip, net in zip(fet["diffusions"], nets):
@@ -68,7 +72,7 @@ def draw_mosfet(name):
     cell = Cell(name)
     fet, pads = wire_mosfet(cell, name)
     kind = "p" if MOSFETS[name]["device"] == "nfet_01v8" else "n"
-    x0, y0, x1, y1 = cell.bbox_nm(set(shape[0] for shape in cell.shapes) - {"nwell"})
+    x0, y0, x1, y1 = cell.bbox_nm({shape[0] for shape in cell.shapes} - {"nwell"})
     ring = guard_ring(cell, kind, to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
 
     # dummies: gates and outer diffusions to the ring
@@ -88,11 +92,11 @@ def draw_mosfet(name):
 def draw_side_tap(name):
     cell = Cell(name)
     fet, pads = wire_mosfet(cell, name)
-    x0, y0, x1, y1 = cell.bbox_nm(set(shape[0] for shape in cell.shapes) - {"nwell"})
-    width = to_nm(0.29)
-    opening = to_nm(0.39)
-    left = x1 + CLEAR + width
-    ring = guard_ring(cell, "n", to_um((left, y0, left + opening, y1)))
+    x0, y0, x1, y1 = cell.bbox_nm({shape[0] for shape in cell.shapes} - {"nwell"})
+
+    # the ring's well overlaps the device's by 0.07 um, so both are one well; narrowest opening
+    left = x1 + CLEAR + PAD
+    ring = guard_ring(cell, "n", to_um((left, y0, left + OPENING, y1)))
     labels(cell, name, {"D": pads["D"][0], "G": nm(fet["gate"]), "S": pads["S"][0],
                         "B": nm(ring["metal"][0])})
     return cell
