@@ -1,13 +1,14 @@
-injector charge packet, phase and V_INT sensitivity, rest leakage into a held INT
+injector charge packet, phase, V_INT and VB2 sensitivity, rest leakage into a held INT
 
 .param vb1=0.5 vb2=0.3 vint=0.5
+.param vb2_offset=0
 .param fill=4n spill=12n transfer=6n period=60n lead=2n edge=0.3n
 
 xdut PHI1 PHI2 VB1 VB2 INT VDD injector
 
 vsupply VDD 0 {vdd}
 vbias1 VB1 0 {vb1}
-vbias2 VB2 0 {vb2}
+vbias2 VB2 0 {vb2+vb2_offset}
 
 * phases from rest (PHI1 low, PHI2 high)
 vphi1 PHI1 0 pulse(0 {vdd} {lead} {edge} {edge} {fill} {period})
@@ -24,11 +25,12 @@ bhold INT hold i=1m*v(INT,hold)*v(release)
 .control
 set num_threads=1
 
-* cases: nominal, coarse step, halved, doubled, V_INT sweep
-compose maxstep values 20p 100p 20p 20p 20p 20p 20p
-compose spill_time values 12n 12n 6n 24n 12n 12n 12n
-compose transfer_time values 6n 6n 3n 12n 6n 6n 6n
-compose level values 0.5 0.5 0.5 0.5 0.3 0.4 0.6
+* cases: nominal, coarse step, halved, doubled, V_INT sweep, VB2 10 mV below and above
+compose maxstep values 20p 100p 20p 20p 20p 20p 20p 20p 20p
+compose spill_time values 12n 12n 6n 24n 12n 12n 12n 12n 12n
+compose transfer_time values 6n 6n 3n 12n 6n 6n 6n 6n 6n
+compose level values 0.5 0.5 0.5 0.5 0.3 0.4 0.6 0.5 0.5
+compose storage_offset values 0 0 0 0 0 0 0 (-10m) 10m
 let cases = length(level)
 let packet = vector(cases)
 let capacitance = vector(cases)
@@ -43,6 +45,8 @@ while index < cases
   alterparam transfer = $&value
   let value = level[index]
   alterparam vint = $&value
+  let value = storage_offset[index]
+  alterparam vb2_offset = $&value
   reset
 
   * INT capacitance at rest, junction, overlap and wiring included
@@ -78,6 +82,7 @@ end
 alterparam spill = 12n
 alterparam transfer = 6n
 alterparam vint = 0.5
+alterparam vb2_offset = 0
 reset
 option gmin=1e-18
 op
@@ -93,6 +98,7 @@ let step_diff = 100
 let halved_change = 100
 let doubled_change = 100
 let vint_change = 100
+let c_inj = 0
 if q0 > 0
   let step_diff = abs(q0 - q0_coarse)/q0*100
   let halved_change = abs(q0_halved - q0)/q0*100
@@ -107,6 +113,13 @@ if q0 > 0
   end
 end
 
+* packet slope against VB2, positive when the packet falls as VB2 rises
+if packet[7] > 0
+  if packet[8] > 0
+    let c_inj = -(packet[8] - packet[7])/(storage_offset[8] - storage_offset[7])
+  end
+end
+
 echo "q0_e = $&q0"
 echo "q0_coarse_e = $&q0_coarse"
 echo "q0_step_diff_pct = $&step_diff"
@@ -115,6 +128,7 @@ echo "q0_doubled_e = $&q0_doubled"
 echo "phase_halved_pct = $&halved_change"
 echo "phase_doubled_pct = $&doubled_change"
 echo "vint_change_pct = $&vint_change"
+echo "c_inj_e_per_v = $&c_inj"
 echo "leak_pa = $&leak"
 echo "c_int_ff = $&c_int"
 echo "packets = $&packets"
