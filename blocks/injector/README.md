@@ -27,29 +27,31 @@ Bias pins draw no DC current.
 
 At rest PHI1 is low and PHI2 is high. During the fill (PHI1 high, 4 ns) the strip fills from PHI1. During the spill (PHI1 low, 12 ns) the strip drains back over the T1 barrier, which leaves Q0 under T2 and on the islands. During the transfer (PHI2 low, 6 ns) the packet moves over T3 into INT. The strip then empties down to the T3 barrier, not down to V_INT, and T2 cuts off above that barrier, so n12 keeps its charge. Both the spill and the transfer end in subthreshold tails, so Q0 depends on their durations, and both must come from one timing element.
 
-At the end of the transfer n12 sits 205 to 229 mV above n23 at every corner and crossing. Lowering VB2 removes this margin, and the packet then loses its dependence on VB2. With VB1 = 0.50 V the packet follows VB2 at 9000 to 11000 e/V, within 5 % of the steepest slope down to VB2 = 0.18 V at every corner. Between 0.14 and 0.10 V the slope has fallen by 23 to 31 %, so VB2 = 0.30 V keeps about 0.14 V of margin. At tt the packet changes by about 10 e per mV of VB2 (9800 e/V), which is the handle for re-centring. The extracted layout reads 1994 e at tt, so no re-centring was needed.
+At the end of the transfer n12 sits 205 to 229 mV above n23 at every corner and crossing. Lowering VB2 removes this margin, and the packet then loses its dependence on VB2. The VB2 sweep at the end of each study deck (`cd build && ngspice -b ../blocks/injector/study/CORNER.sp`, see Sizing) lowers VB2 from 0.30 V in steps of 40 mV with VB1 = 0.50 V. Down to VB2 = 0.14 V the packet follows VB2 at 9000 to 11150 e/V, within 6 % of the steepest step at every corner. From 0.14 to 0.10 V the slope has fallen by 7 to 15 %, and from 0.10 to 0.06 V by 23 to 31 %, so VB2 = 0.30 V keeps about 0.16 V of margin. At tt the packet changes by about 10 e per mV of VB2 (9820 e/V for VB2 raised by 10 mV in the same deck), which is the handle for re-centring. The extracted layout reads 1994 e at tt, so no re-centring was needed.
 
 ## Layout
 
-`python3 blocks/injector/layout.py` writes the Magic script build/injector/injector.tcl and the views build/mag/injector.mag and build/gds/injector.gds. The strip is drawn by the primitive injector_strip with the gate contacts above it and metal1 pads for PHI1 and INT beyond its ends. A closed n-tap ring at VDD encloses the well. Every port is a metal1 pad inside the ring, so the pixel reaches the pads through via1 from metal2. The cell measures 4.31 x 2.665 um (11.486 um2). It needs no substrate tap, because it holds no n-diffusion.
+`python3 blocks/injector/layout.py` writes the Magic script build/injector/injector.tcl and the views build/mag/injector.mag and build/gds/injector.gds. The strip is drawn by the primitive injector_strip with the gate contacts above it and metal1 pads for PHI1 and INT beyond its ends. A closed n-tap ring at VDD encloses the well. Every port is a metal1 pad inside the ring, so the pixel reaches the pads through via1 from metal2. The cell's bounding box in build/gds/injector.gds is 4.31 x 2.665 um, and `signoff run signoff/pixel.toml` prints its area as injector.area_um2 = 11.486 um2. It needs no substrate tap, because it holds no n-diffusion.
 
 ## Packet
 
 The testbench cace/benches/injector.sp was run on the extracted layout by `signoff run signoff/pixel.toml` at tt, ss and ff, and at the crossings by `signoff sim blocks/injector/study/crossings.toml injector --corner CORNER`, which uses the same extracted netlist.
 
-| corner | q0_e | halved | doubled | V_INT 0.3 to 0.6 V | leak_pa |
-|---|---|---|---|---|---|
-| tt, 27 C, 1.80 V | 1994 e | 2172 e (+8.9 %) | 1803 e (-9.6 %) | 0.46 % | 0.0054 |
-| ss, 85 C, 1.62 V | 1972 e | 2155 e (+9.3 %) | 1780 e (-9.7 %) | 0.61 % | 0.257 |
-| ff, -40 C, 1.98 V | 2094 e | 2249 e (+7.4 %) | 1921 e (-8.2 %) | 0.36 % | 0.025 |
-| ss, -40 C, 1.62 V | 2388 e | 2518 e (+5.4 %) | 2226 e (-6.8 %) | 0.37 % | 0.0005 |
-| ff, 85 C, 1.62 V | 1810 e | 1987 e (+9.8 %) | 1630 e (-10.0 %) | 0.65 % | 0.257 |
-| ss, 85 C, 1.62 V, low R and C | 1972 e | 2155 e | 1780 e | 0.61 % | 0.257 |
-| ff, -40 C, 1.98 V, high R and C | 2094 e | 2249 e | 1921 e | 0.36 % | 0.025 |
+| corner | q0_e | halved | doubled | V_INT 0.3 to 0.6 V | c_inj_e_per_v | leak_pa |
+|---|---|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 1994 e | 2172 e (+8.9 %) | 1803 e (-9.6 %) | 0.46 % | 9902 | 0.0054 |
+| ss, 85 C, 1.62 V | 1972 e | 2155 e (+9.3 %) | 1780 e (-9.7 %) | 0.61 % | 9229 | 0.257 |
+| ff, -40 C, 1.98 V | 2094 e | 2249 e (+7.4 %) | 1921 e (-8.2 %) | 0.36 % | 10727 | 0.025 |
+| ss, -40 C, 1.62 V | 2388 e | 2518 e (+5.4 %) | 2226 e (-6.8 %) | 0.37 % | 11094 | 0.0005 |
+| ff, 85 C, 1.62 V | 1810 e | 1987 e (+9.8 %) | 1630 e (-10.0 %) | 0.65 % | 8925 | 0.257 |
+| ss, 85 C, 1.62 V, low R and C | 1972 e | 2155 e | 1780 e | 0.61 % | 9229 | 0.257 |
+| ff, -40 C, 1.98 V, high R and C | 2094 e | 2249 e | 1921 e | 0.36 % | 10727 | 0.025 |
 
 Halved and doubled mean spill and transfer both halved (6 and 3 ns) or both doubled (24 and 12 ns). Every case lies inside 1200 to 2800 e, the extremes being 2518 e (ss at -40 C, halved) and 1630 e (ff at 85 C, doubled). The R and C corners do not move the injector, because it holds no resistor or capacitor. The coarse step (0.1 ns) agreed with the fine one (0.02 ns) within 0.05 %.
 
-The rows of the injector in signoff/pixel.toml hold the packet, the packet with both phases halved and with both doubled to the 1200 to 2800 e range of q0_range at every corner, the two steps to 0.2 %, and the V_INT change to 1 %, the spread that q0_deviation allows the whole pixel. The leakage is printed only.
+The packet falls by 8925 to 11094 e/V of VB2 around 0.30 V, which is 83 to 104 % of C_INJ = Cox * W * L of T2 in eq. (5). With toxe = 4.23 nm and epsrox = 3.9 from the kit's tt pfet_01v8 card, Cox is 8.16 fF/um2, and C_INJ is 1.71 fF (10700 e/V) at 0.42/0.5 um. The ss and ff cards move toxe to 4.384 and 4.076 nm, or by -3.5 and +3.8 % in Cox, which the row does not follow. The slope is largest at ss and -40 C and smallest at ff and 85 C, the same order as the packet.
+
+The rows of the injector stand in signoff/injector.inc.toml with its library, spice options and bench, and both signoff/pixel.toml and the crossings study include that file. They hold the packet, the packet with both phases halved and with both doubled to the 1200 to 2800 e range of q0_range at every corner, the two steps to 0.2 %, the V_INT change to 1 %, the spread that q0_deviation allows the whole pixel, and the VB2 slope to 8025 to 13375 e/V, 10700 e/V within 25 %. A packet that rises with VB2 gives a negative slope and fails that row. The leakage is printed only.
 
 The leakage at 85 C is almost all sidewall current of the contacted INT end of T3, and by itself it exceeds the pixel's net budget of 0.25 pA. It must be balanced at the pixel level by MDI's n+ drain, which leaks the other way.
 
@@ -109,7 +111,7 @@ The 2 % stretch row is out of reach in this kit. Q0 = Cox * A_T2 * (VB1 - VB2) f
 
 ## Testbench
 
-cace/benches/injector.sp instantiates the injector with ideal phases (0 V to VDD, 0.3 ns edges, 60 ns period) and ideal biases, and INT on a 100 fF holding capacitor. INT is held at V_INT through 1 mS for the operating point and released at 0.5 ns. Each case runs three cycles in one ngspice process (alterparam and reset). The first cycle brings the strip to its periodic state, and Q0 is the mean of the next two packets, C * dV between rest instants 10 ns after PHI2 returns high. C is the whole INT capacitance from a 1 MHz AC analysis at rest, so the T3 junction and overlap (0.22 fF at tt) and any extracted wiring are included. The leakage is the current of the holding source at the rest operating point with gmin lowered to 1e-18 S for that point, because 1e-15 S across the INT junction adds about 1.3 fA (6.7 fA against 5.4 fA at tt).
+cace/benches/injector.sp instantiates the injector with ideal phases (0 V to VDD, 0.3 ns edges, 60 ns period) and ideal biases, and INT on a 100 fF holding capacitor. INT is held at V_INT through 1 mS for the operating point and released at 0.5 ns. Each case runs three cycles in one ngspice process (alterparam and reset). The first cycle brings the strip to its periodic state, and Q0 is the mean of the next two packets, C * dV between rest instants 10 ns after PHI2 returns high. C is the whole INT capacitance from a 1 MHz AC analysis at rest, so the T3 junction and overlap and any extracted wiring are included. At tt c_int_ff reads 100.21 fF on the schematic (`signoff sim signoff/pixel.toml injector --corner tt --schematic`), which puts the junction and overlap at 0.21 fF, and 100.38 fF on the extracted layout (`signoff run signoff/pixel.toml`). The difference is the INT wiring of the extracted netlist, whose capacitors to INT add up to 0.172 fF in the netlist that every corner uses. The leakage is the current of the holding source at the rest operating point with gmin lowered to 1e-18 S for that point, because 1e-15 S across the INT junction adds about 1.3 fA (6.7 fA against 5.4 fA at tt).
 
 | figure | meaning |
 |---|---|
@@ -119,10 +121,13 @@ cace/benches/injector.sp instantiates the injector with ideal phases (0 V to VDD
 | q0_halved_e, q0_doubled_e | spill and transfer both halved, both doubled |
 | phase_halved_pct, phase_doubled_pct | absolute change against q0_e |
 | vint_change_pct | (max - min) / mean over V_INT of 0.3, 0.4, 0.5 and 0.6 V |
+| c_inj_e_per_v | -(Q0 at VB2 = 0.31 V - Q0 at 0.29 V) / 0.02 V, positive when the packet falls as VB2 rises |
 | leak_pa | current into INT at rest (PHI1 low, PHI2 high), positive into INT |
 | c_int_ff | INT capacitance used for C * dV |
 | packets, warmup_cycles | packets averaged per case (2) and cycles dropped before them (1) |
 
-A packet whose rest instants are not found stays at 0, and every figure built on it prints 100 %. The searches rest_start and rest_end may fail in that way and are listed in the bench's may_fail. One corner takes about 3 s under signoff sim, and about 10 to 15 s in plain ngspice including 6 to 7 s of model loading.
+The two VB2 cases shift VB2 by -10 and +10 mV through the parameter vb2_offset, so the nominal bias stays in the deck's first .param line. A packet whose rest instants are not found stays at 0, and every figure built on it prints 100 %, or 0 e/V for c_inj_e_per_v. The searches rest_start and rest_end may fail in that way and are listed in the bench's may_fail. One corner takes about 6 s under signoff sim (5.8 to 6.5 s over the five corners of the crossings study), and the deck that signoff writes for tt (build/signoff/pixel/spec/injector/tt/run.sp) takes 3.8 s in plain ngspice.
+
+The step figure is tested in tests/test_injector_bench.py with planted currents that follow the fourth power of PHI2's fall or its mirror image, so that the trapezoidal steps over each 0.3 ns edge overestimate or underestimate the charge. The fine packets must lie within 0.05 % of the hand values (1942.9 and 2057.1 e), and the coarse ones more than 0.1 % away on the side that the curvature gives. The test applies each of the planted bench bugs tests/faults/injector_bench_coarse_reuse.patch (the coarse figure read from the fine case) and tests/faults/injector_bench_coarse_step.patch (the coarse case run at 0.02 ns) to a copy of the bench and requires that check to fail on it.
 
 The packet was compared with a current integral into a source-held INT on the same netlist (`make netlists`, then `cd build && ngspice -b ../blocks/injector/study/crosscheck.sp`). The integral read 1970.8 e at a 0.02 ns step and 1975.8 e at 2 ps, against 1956.9 e from the testbench at tt. The integral of a held source's current carries a step-dependent error, while C * dV moved by 0.02 % between 0.02 and 0.1 ns.
