@@ -113,22 +113,15 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         cr.run("vbp_kick", "tt", tmp_path / "runs")
 
 
-def test_run_without_output_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
-    with pytest.raises(RuntimeError):
-        cr.run("vbp_kick", "tt", tmp_path / "runs")
-
-
-def test_run_with_error_status_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'RESULT source vbp_pd=1' > vbp.out\nexit 1\n")
-    with pytest.raises(RuntimeError):
-        cr.run("vbp_kick", "tt", tmp_path / "runs")
-
-
-def test_run_with_void_measurement_fails(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'ss T=-40 V=1.62 vbp= i_042_4=' > delay.out\n")
-    with pytest.raises(ValueError):
-        cr.run("delay", "ss", tmp_path / "runs")
+@pytest.mark.parametrize("deck, corner, body, error", [
+    ("vbp_kick", "tt", "exit 0\n", RuntimeError),
+    ("vbp_kick", "tt", "echo 'RESULT source vbp_pd=1' > vbp.out\nexit 1\n", RuntimeError),
+    ("delay", "ss", "echo 'ss T=-40 V=1.62 vbp= i_042_4=' > delay.out\n", ValueError),
+])
+def test_failed_run_fails(tmp_path, monkeypatch, deck, corner, body, error):
+    fake_ngspice(tmp_path, monkeypatch, body)
+    with pytest.raises(error):
+        cr.run(deck, corner, tmp_path / "runs")
 
 
 def test_main_prints_summary(tmp_path, monkeypatch, capsys):
