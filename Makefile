@@ -41,7 +41,7 @@ build/gds/injector.gds: blocks/injector/layout.py $(wildcard primitives/*.py)
 	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/injector/layout.py
 
 # test cells of the primitives, one GDS each
-build/primitives/.done: $(wildcard tests/cases/primitives/*.py) $(wildcard primitives/*.py)
+build/primitives/.done: $(wildcard tests/cases/primitives/*.py) $(wildcard primitives/*.py) blocks/injector/layout.py
 	$(PYTHON) tests/cases/primitives/layout.py
 	touch $@
 

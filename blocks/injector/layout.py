@@ -10,9 +10,10 @@ from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, wri
 SIZES = {"W1": 0.42, "W2": 0.42, "W3": 0.42, "L": 0.5}
 
 
-def draw():
-    cell = Cell("injector")
-    strip = injector_strip(cell, (SIZES["W1"], SIZES["W2"], SIZES["W3"]), SIZES["L"])
+def draw(name="injector", widths=None, length=None):
+    cell = Cell(name)
+    widths = widths or (SIZES["W1"], SIZES["W2"], SIZES["W3"])
+    strip = injector_strip(cell, widths, length or SIZES["L"])
 
     # well tap ring at VDD, one tap spacing clear of everything in the strip
     x0, y0, x1, y1 = strip["bbox"]

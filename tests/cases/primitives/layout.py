@@ -8,9 +8,10 @@ ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT), str(HERE)]
 
 from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
-from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, mosfet, write_gds  # noqa: E402
+from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
 from primitives.devices import PAD  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
+from blocks.injector.layout import draw as draw_injector  # noqa: E402
 
 CLEAR = to_nm(RULES["difftap.3"])
 CUT = to_nm(RULES["mcon.1"])
@@ -103,16 +104,8 @@ def draw_side_tap(name):
 
 
 def draw_strip(name):
-    cell = Cell(name)
     spec = STRIPS[name]
-    strip = injector_strip(cell, spec["widths"], spec["length"])
-    x0, y0, x1, y1 = nm(strip["bbox"])
-    ring = guard_ring(cell, "n", to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
-    vb1, vb2, phi2 = (nm(pad) for pad in strip["gates"])
-    phi1, out = (nm(pad) for pad in strip["ends"])
-    labels(cell, name, {"PHI1": phi1, "PHI2": phi2, "VB1": vb1, "VB2": vb2, "INT": out,
-                        "VDD": nm(ring["metal"][0])})
-    return cell
+    return draw_injector(name, spec["widths"], spec["length"])
 
 
 def labels(cell, name, boxes):
