@@ -9,7 +9,7 @@ $(error PDK is not set)
 endif
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := injector
+CELLS := injector comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := signoff/pixel.toml signoff/primitives.toml
@@ -39,6 +39,9 @@ build/netlist/%.spice: blocks/$$*/$$*.sch
 
 build/gds/injector.gds: blocks/injector/layout.py $(wildcard primitives/*.py)
 	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/injector/layout.py
+
+build/gds/comparator.gds: blocks/comparator/layout.py $(wildcard primitives/*.py)
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/comparator/layout.py
 
 # test cells of the primitives, one GDS each
 build/primitives/.done: $(wildcard tests/cases/primitives/*.py) $(wildcard primitives/*.py) blocks/injector/layout.py

@@ -51,7 +51,7 @@ Halved and doubled mean spill and transfer both halved (6 and 3 ns) or both doub
 
 The packet falls by 8925 to 11094 e/V of VB2 around 0.30 V, which is 83 to 104 % of C_INJ = Cox * W * L of T2 in eq. (5). With toxe = 4.23 nm and epsrox = 3.9 from the kit's tt pfet_01v8 card, Cox is 8.16 fF/um2, and C_INJ is 1.71 fF (10700 e/V) at 0.42/0.5 um. The ss and ff cards move toxe to 4.384 and 4.076 nm, or by -3.5 and +3.8 % in Cox, which the row does not follow. The slope is largest at ss and -40 C and smallest at ff and 85 C, the same order as the packet.
 
-The rows of the injector stand in signoff/injector.inc.toml with its library, spice options and bench, and both signoff/pixel.toml and the crossings study include that file. They hold the packet, the packet with both phases halved and with both doubled to the 1200 to 2800 e range of q0_range at every corner, the two steps to 0.2 %, the V_INT change to 1 %, the spread that q0_deviation allows the whole pixel, and the VB2 slope to 8025 to 13375 e/V, 10700 e/V within 25 %. A packet that rises with VB2 gives a negative slope and fails that row. The leakage is printed only.
+The rows of the injector stand in signoff/injector.inc.toml with its bench, the library and spice options in signoff/library.inc.toml, and both signoff/pixel.toml and the crossings study include the two files. They hold the packet, the packet with both phases halved and with both doubled to the 1200 to 2800 e range of q0_range at every corner, the two steps to 0.2 %, the V_INT change to 1 %, the spread that q0_deviation allows the whole pixel, and the VB2 slope to 8025 to 13375 e/V, 10700 e/V within 25 %. A packet that rises with VB2 gives a negative slope and fails that row. The leakage is printed only.
 
 The leakage at 85 C is almost all sidewall current of the contacted INT end of T3, and by itself it exceeds the pixel's net budget of 0.25 pA. It must be balanced at the pixel level by MDI's n+ drain, which leaks the other way.
 
