@@ -1,3 +1,3 @@
-from .devices import guard_ring, injector_strip, mosfet
+from .devices import guard_ring, injector_strip, matched_pair, mirror, mosfet, via
 from .magic import Cell, LayoutError, write_gds
 from .rules import LAYERS, MIN_WIDTH, RULES

@@ -269,3 +269,243 @@ def guard_ring(cell, kind, box, width=PAD / 1000):
         margin = rule("difftap.10")
         cell.paint_nm("nwell", ox0 - margin, oy0 - margin, ox1 + margin, oy1 + margin)
     return terminals(cell, start, metal=sides, outer=(ox0, oy0, ox1, oy1))
+
+
+# via1 as Magic draws it: 0.26 um with its enclosures; metal1 and metal2 need 0.03 um more on
+# two opposite sides (via.5a, met2.5), which makes the metal 0.32 um long and its area met1.6
+VIA = 260
+VIA_EXTRA = 30
+
+
+def via_nm(cell, x0, y0, along="y"):
+    """via1 with its lower left corner at (x0, y0) nm and its metal1 and metal2; returns the metal box"""
+    if along not in ("x", "y"):
+        raise LayoutError(f"via metal runs along 'x' or 'y', not {along!r}")
+    grow_x, grow_y = (0, VIA_EXTRA) if along == "y" else (VIA_EXTRA, 0)
+    cell.paint_nm("via1", x0, y0, x0 + VIA, y0 + VIA)
+    box = (x0 - grow_x, y0 - grow_y, x0 + VIA + grow_x, y0 + VIA + grow_y)
+    cell.paint_nm("metal1", *box)
+    cell.paint_nm("metal2", *box)
+    return box
+
+
+def via(cell, x, y, along="y"):
+    """via1 from metal1 to metal2, lower left corner at (x, y) um; returns the metal box in um,
+    0.26 um wide and 0.32 um long along the axis given"""
+    return to_um(via_nm(cell, to_nm(x), to_nm(y), along))
+
+
+def check_pattern(pattern):
+    if not isinstance(pattern, str):
+        raise LayoutError(f"pattern must be a string of A and B, not {pattern!r}")
+    if not pattern:
+        raise LayoutError("empty pattern")
+    if set(pattern) - set("AB"):
+        raise LayoutError(f"pattern {pattern!r} has letters other than A and B")
+    if pattern != pattern[::-1]:
+        raise LayoutError(f"pattern {pattern!r} is not a palindrome, so not common-centroid")
+
+
+def check_matched(device, width, length, dummies, pattern):
+    check_device(device)
+    width = check_width(device, width)
+    length = check_length(length)
+    if not isinstance(dummies, bool):
+        raise LayoutError(f"dummies must be True or False, not {dummies!r}")
+    check_pattern(pattern)
+    return width, length
+
+
+def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
+    """fingers on one strip, joined on three levels; every size in nm, checked by the caller
+
+    bars[k] is "top" or "bottom": the poly bar that finger k joins (the fingers at the ends join
+    the top bar); nets[k] is the net of diffusion k: "source", or "up" or "down" for the drain
+    brought out above or below on metal2. From the strip outwards: above, the top bar, the source
+    bar on metal1, the metal2 bar of "up" and the top gate's pad; below, the dummies' heads, the
+    bottom bar, the metal2 bar of "down" and the bottom gate's pad. Returns boxes in nm.
+    """
+    diffusion, contact = DIFFUSION[device]
+    start = len(cell.shapes)
+    count = len(bars) + 2 * dummies
+    gates = [x + END + k * (length + SHARED) for k in range(count)]
+    right = gates[-1] + length + END
+    top = y + width
+    cell.paint_nm(diffusion, x, y, right, top)
+    for gate in gates:
+        cell.paint_nm("poly", gate, y - rule("poly.8"), gate + length, top + rule("poly.8"))
+
+    # a contact on every diffusion, and in its middle an mcon with a metal1 pad as long as a via1's
+    margin = rule("licon.5c")
+    lefts = [x + rule("licon.5a")] + [g + length + rule("licon.11") for g in gates[:-1]]
+    lefts.append(right - rule("licon.5a") - CUT)
+    cut_y = y + floor_grid((width - CUT) // 2)
+    inset = (VIA - CUT) // 2
+    pads = []
+    for left in lefts:
+        cell.paint_nm(contact, left, y + margin, left + CUT, top - margin)
+        cell.paint_nm("li", left, y + margin - rule("li.5"), left + CUT, top - margin + rule("li.5"))
+        cell.paint_nm("mcon", left, cut_y, left + CUT, cut_y + CUT)
+        pad = (left - rule("met1.5"), cut_y - inset - VIA_EXTRA,
+               left + CUT + rule("met1.5"), cut_y + CUT + inset + VIA_EXTRA)
+        cell.paint_nm("metal1", *pad)
+        pads.append(pad)
+    outer = [pads[0], pads[-1]] if dummies else []
+    real = gates[dummies:count - dummies]
+    pads = pads[dummies:len(pads) - dummies]
+    vias = {"up": [], "down": []}
+    for left, net in zip(lefts[dummies:], nets):
+        if net != "source":
+            vias[net].append(via_nm(cell, left - inset, cut_y - inset))
+
+    # the poly bars; a bar that passes over fingers of the other bar clears their end caps
+    inset = floor_grid((length - CUT) // 2)
+    overhang = max(0, rule("licon.8") - inset)
+    clear = max(pc_space(device), rule("poly.8") + rule("poly.2") + rule("licon.8a"))
+    heads = {}
+    for side in ("top", "bottom"):
+        own = [gate for gate, bar in zip(real, bars) if bar == side]
+        if not own:
+            continue
+        first, last = real.index(own[0]), real.index(own[-1])
+        space = pc_space(device) if all(bar == side for bar in bars[first:last + 1]) else clear
+        near, far = (top + space, top + space + CUT) if side == "top" else (y - space - CUT, y - space)
+        cell.paint_nm("poly", own[0] - overhang, near - rule("licon.8a"),
+                      own[-1] + length + overhang, far + rule("licon.8a"))
+        for gate in own:
+            if side == "top":
+                cell.paint_nm("poly", gate, top, gate + length, near)
+            else:
+                cell.paint_nm("poly", gate, far, gate + length, y)
+            cell.paint_nm("pc", gate + inset, near, gate + inset + CUT, far)
+        cell.paint_nm("li", own[0] + inset - rule("li.5"), near, own[-1] + inset + CUT + rule("li.5"), far)
+        heads[side] = (own[len(own) // 2] + inset, near, far)
+
+    dummy_pads = []
+    for gate in (gates[0], gates[-1]) if dummies else ():
+        pad, end = gate_head(cell, device, gate, length, y, False)
+        cell.paint_nm("poly", gate, end, gate + length, y)
+        dummy_pads.append(pad)
+
+    # sources: metal1 up to a bar clear of the pads in the strip
+    sources = [pad for pad, net in zip(pads, nets) if net == "source"]
+    bar_y = pads[0][3] + rule("met1.2")
+    source = (sources[0][0], bar_y, sources[-1][2], bar_y + PAD)
+    cell.paint_nm("metal1", *source)
+    for pad in sources:
+        cell.paint_nm("metal1", pad[0], pad[1], pad[2], source[1])
+
+    # drains: metal2 up or down to a bar with a via1 at its first column, the drain's terminal;
+    # its metal1 clears the source bar above and the pads and dummy heads below
+    rows = {"up": source[3] + rule("met1.2") + VIA_EXTRA,
+            "down": min([pads[0][1]] + [pad[1] for pad in dummy_pads]) - rule("met1.2") - VIA_EXTRA - VIA}
+    drains = {}
+    for side, column in vias.items():
+        if not column:
+            continue
+        row = rows[side]
+        for metal in column:
+            if side == "up":
+                cell.paint_nm("metal2", metal[0], metal[3], metal[2], row + VIA)
+            else:
+                cell.paint_nm("metal2", metal[0], row, metal[2], metal[1])
+        cell.paint_nm("metal2", column[0][0], row - VIA_EXTRA, column[-1][2], row + VIA + VIA_EXTRA)
+        drains[side] = via_nm(cell, column[0][0], row)
+
+    # gate pads beyond all metal1, on li from the bars
+    gate_pads = {}
+    for side, (pc_x, near, far) in heads.items():
+        li_x = (pc_x - rule("li.5"), pc_x + CUT + rule("li.5"))
+        metal = [s for s in cell.shapes[start:] if s[0] == "metal1"]
+        if side == "top":
+            mcon_y = max(far, max(s[4] for s in metal) + rule("met1.2") + rule("met1.5"))
+            cell.paint_nm("li", li_x[0], far, li_x[1], mcon_y + CUT)
+        else:
+            mcon_y = min(near - CUT, min(s[2] for s in metal) - rule("met1.2") - rule("met1.5") - CUT)
+            cell.paint_nm("li", li_x[0], mcon_y, li_x[1], near)
+        gate_pads[side] = stack(cell, pc_x, mcon_y)
+
+    if device == "pfet_01v8":
+        well(cell, (x, y, right, top))
+    return {"top": gate_pads.get("top"), "bottom": gate_pads.get("bottom"), "up": drains.get("up"),
+            "down": drains.get("down"), "source": source, "dummy_gates": dummy_pads, "outer": outer}
+
+
+def pair_nets(pattern):
+    """net of each diffusion between the fingers, drains at the ends or sources at the ends, whichever
+    puts every drain between two fingers of one letter; None where neither does"""
+    for drains_at_ends in (True, False):
+        nets = []
+        for k in range(len(pattern) + 1):
+            beside = {pattern[j] for j in (k - 1, k) if 0 <= j < len(pattern)}
+            if (k % 2 == 0) != drains_at_ends:
+                nets.append("source")
+            elif len(beside) == 1:
+                nets.append("drain_" + beside.pop().lower())
+            else:
+                break
+        else:
+            return nets
+    return None
+
+
+def matched_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0, y=0.0):
+    """common-centroid differential pair on one strip, one finger per letter, A and B on one source
+
+    returns, in um: gate_a, gate_b, drain_a, drain_b, source, dummy_gates, outer, bbox, well
+    gate_a, gate_b: metal1 pads, above the strip for the letter at the ends, below for the other
+    drain_a, drain_b: via1 on each drain's metal2 bar (metal1 and metal2), the ends' letter's above
+    source: the metal1 bar above the strip; dummy_gates: metal1 pads below the strip
+    outer: metal1 pads of the dummies' outer diffusions, for the caller to tie ([] without dummies)
+    bbox: all but the well; well: the n-well of a pfet, None for an nfet
+    """
+    width, length = check_matched(device, width, length, dummies, pattern)
+    counts = pattern.count("A"), pattern.count("B")
+    if counts[0] != counts[1]:
+        raise LayoutError(f"pattern {pattern!r} has {counts[0]} A and {counts[1]} B fingers, "
+                          "so not common-centroid")
+    nets = pair_nets(pattern)
+    if nets is None:
+        raise LayoutError(f"pattern {pattern!r} puts a drain between an A and a B finger either way, "
+                          "so A and B cannot share one source")
+    x, y = to_nm(x), to_nm(y)
+    start = len(cell.shapes)
+
+    # the letter at the ends joins the top bar and brings its drain up
+    outside = pattern[0]
+    inside = "AB".replace(outside, "")
+    bars = ["top" if letter == outside else "bottom" for letter in pattern]
+    sides = {f"drain_{outside.lower()}": "up", f"drain_{inside.lower()}": "down"}
+    nets = [sides.get(net, net) for net in nets]
+    drawn = wired_strip(cell, device, width, length, bars, nets, dummies, x, y)
+    gate = {outside: drawn["top"], inside: drawn["bottom"]}
+    drain = {outside: drawn["up"], inside: drawn["down"]}
+    return terminals(cell, start, gate_a=gate["A"], gate_b=gate["B"], drain_a=drain["A"], drain_b=drain["B"],
+                     source=drawn["source"], dummy_gates=drawn["dummy_gates"], outer=drawn["outer"])
+
+
+def mirror(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0, y=0.0):
+    """ratioed current mirror on one strip: each letter a drain between two fingers, all gates on one
+    poly bar, all sources joined; the ratio is the count of B over the count of A
+
+    returns, in um: gate, source, drain_a, drain_b, dummy_gates, outer, bbox, well
+    gate: metal1 pad above the strip; source: the metal1 bar above the strip
+    drain_a, drain_b: via1 on each drain's metal2 bar (metal1 and metal2), A's above, B's below
+    dummy_gates: metal1 pads below the strip
+    outer: metal1 pads of the dummies' outer diffusions, for the caller to tie ([] without dummies)
+    bbox: all but the well; well: the n-well of a pfet, None for an nfet
+    """
+    width, length = check_matched(device, width, length, dummies, pattern)
+    for letter in "AB":
+        if letter not in pattern:
+            raise LayoutError(f"pattern {pattern!r} has no {letter}, so no ratio")
+    x, y = to_nm(x), to_nm(y)
+    start = len(cell.shapes)
+
+    drains = ["up" if letter == "A" else "down" for letter in pattern]
+    nets = ["source"]
+    for drain in drains:
+        nets += [drain, "source"]
+    drawn = wired_strip(cell, device, width, length, ["top"] * 2 * len(pattern), nets, dummies, x, y)
+    return terminals(cell, start, gate=drawn["top"], source=drawn["source"], drain_a=drawn["up"],
+                     drain_b=drawn["down"], dummy_gates=drawn["dummy_gates"], outer=drawn["outer"])

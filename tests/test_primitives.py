@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from primitives import Cell, LayoutError, guard_ring, injector_strip, mosfet
+from primitives import Cell, LayoutError, guard_ring, injector_strip, matched_pair, mirror, mosfet, via
 from primitives.devices import gate_head, head_width, well
 
 
@@ -278,6 +278,293 @@ def test_fingers_and_dummies(fingers, dummies, gates, right):
     assert len(boxes(cell, "pc")) == fingers + 2 * dummies
 
 
+# via1 helper
+
+def test_via_boxes():
+    cell = Cell("t")
+    assert via(cell, 0, 0) == pytest.approx((0, -0.03, 0.26, 0.29))
+    assert via(cell, 1, 0, along="x") == pytest.approx((0.97, 0, 1.29, 0.26))
+    assert boxes(cell, "via1") == [pytest.approx((0, 0, 0.26, 0.26)), pytest.approx((1, 0, 1.26, 0.26))]
+    assert boxes(cell, "metal1") == boxes(cell, "metal2")
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda cell: via(cell, 0.0025, 0), "off the 0.005 um grid"),
+    (lambda cell: via(cell, 0, 0, along="z"), "runs along 'x' or 'y'"),
+])
+def test_via_refused(call, message):
+    with pytest.raises(LayoutError, match=message):
+        call(Cell("t"))
+
+
+# matched pair and mirror: connectivity of what they draw
+
+CONDUCTORS = {"poly", "li", "metal1", "metal2"}
+CUTS = {"pc": {"poly", "li"}, "mcon": {"li", "metal1"}, "via1": {"metal1", "metal2"},
+        "ndc": {"li"}, "pdc": {"li"}}
+
+
+def connect(cell):
+    """net number of each shape: boxes on one conductor that overlap or share an edge are joined, and a
+    cut joins the conductors that it overlaps"""
+    shapes = [s for s in cell.shapes if s[0] in CONDUCTORS or s[0] in CUTS]
+    parent = list(range(len(shapes)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    for i, a in enumerate(shapes):
+        for j in range(i):
+            b = shapes[j]
+            dx = min(a[3], b[3]) - max(a[1], b[1])
+            dy = min(a[4], b[4]) - max(a[2], b[2])
+            if a[0] == b[0] and a[0] in CONDUCTORS:
+                joined = dx >= 0 and dy >= 0 and max(dx, dy) > 0
+            else:
+                joined = dx > 0 and dy > 0 and (b[0] in CUTS.get(a[0], ()) or a[0] in CUTS.get(b[0], ()))
+            if joined:
+                parent[find(i)] = find(j)
+    return shapes, find
+
+
+class Nets:
+    def __init__(self, cell, width):
+        self.shapes, find = connect(cell)
+        self.net = [find(i) for i in range(len(self.shapes))]
+        top = round(width * 1000) + 130
+        crossing = [(s[1], k) for k, s in enumerate(self.shapes)
+                    if s[0] == "poly" and s[2] == -130 and s[4] == top]
+        self.fingers = [self.net[k] for _, k in sorted(crossing)]
+        contacts = [(s[1], k) for k, s in enumerate(self.shapes) if s[0] in ("ndc", "pdc")]
+        self.diffusions = [self.net[k] for _, k in sorted(contacts)]
+
+    def of(self, box, layer="metal1"):
+        """net of the shapes on layer under box (um)"""
+        box = [round(v * 1000) for v in box]
+        found = {self.net[k] for k, s in enumerate(self.shapes) if s[0] == layer and s[1] < box[2]
+                 and box[0] < s[3] and s[2] < box[3] and box[1] < s[4]}
+        assert len(found) == 1, f"{layer} under {box} is on {len(found)} nets"
+        return found.pop()
+
+    def count(self, layer, net):
+        return sum(1 for k, s in enumerate(self.shapes) if s[0] == layer and self.net[k] == net)
+
+
+PAIR_NETS = {
+    "ABBA": "DA S DB S DA",
+    "BAAB": "DB S DA S DB",
+    "ABBAABBA": "DA S DB S DA S DB S DA",
+    "BBAAAABB": "S DB S DA S DA S DB S",
+    "AABBBBAA": "S DA S DB S DB S DA S",
+}
+
+
+@pytest.mark.parametrize("dummies", [False, True])
+@pytest.mark.parametrize("pattern", PAIR_NETS)
+def test_pair_joins_each_finger_to_its_own_nets(pattern, dummies):
+    cell = Cell("t")
+    pair = matched_pair(cell, "nfet_01v8", 0.5, 0.5, pattern, dummies)
+    nets = Nets(cell, 0.5)
+    keys = {"GA": "gate_a", "GB": "gate_b", "DA": "drain_a", "DB": "drain_b", "S": "source"}
+    terminal = {name: nets.of(pair[key]) for name, key in keys.items()}
+    assert nets.of(pair["drain_a"], "metal2") == terminal["DA"]
+    assert nets.of(pair["drain_b"], "metal2") == terminal["DB"]
+    assert len(set(terminal.values())) == 5
+
+    # gates: each finger on its letter's pad, one poly contact per finger
+    fingers = nets.fingers[dummies:len(nets.fingers) - dummies]
+    assert fingers == [terminal["G" + letter] for letter in pattern]
+    for letter in "AB":
+        assert nets.count("pc", terminal["G" + letter]) == pattern.count(letter)
+
+    # diffusions: drains of A, drains of B and the source, one via1 at each drain
+    inner = nets.diffusions[dummies:len(nets.diffusions) - dummies]
+    assert inner == [terminal[net] for net in PAIR_NETS[pattern].split()]
+
+    # half the fingers of each letter have their source on the left, half on the right
+    left = {letter: sum(inner[k] == terminal["S"] for k, each in enumerate(pattern) if each == letter)
+            for letter in "AB"}
+    assert left["A"] == left["B"] == len(pattern) // 4
+    for drain in ("DA", "DB"):
+        assert nets.count("via1", terminal[drain]) == PAIR_NETS[pattern].split().count(drain) + 1
+
+    # dummies: own gate pads and outer diffusions, tied by the caller
+    assert len(pair["dummy_gates"]) == len(pair["outer"]) == 2 * dummies
+    if dummies:
+        ends = [nets.of(pad) for pad in pair["outer"]]
+        assert [nets.diffusions[0], nets.diffusions[-1]] == ends
+        assert [nets.fingers[0], nets.fingers[-1]] == [nets.of(pad) for pad in pair["dummy_gates"]]
+        assert not set(ends + [nets.fingers[0], nets.fingers[-1]]) & set(terminal.values())
+
+
+@pytest.mark.parametrize("dummies", [False, True])
+@pytest.mark.parametrize("pattern", ["ABBA", "BBABB", "ABA", "BAB", "AABBBAA"])
+def test_mirror_ratio_is_the_patterns(pattern, dummies):
+    cell = Cell("t")
+    fet = mirror(cell, "nfet_01v8", 1.0, 2.0, pattern, dummies)
+    nets = Nets(cell, 1.0)
+    gate, source = nets.of(fet["gate"]), nets.of(fet["source"])
+    drains = {letter: nets.of(fet["drain_" + letter.lower()]) for letter in "AB"}
+    assert len({gate, source, *drains.values()}) == 4
+
+    fingers = nets.fingers[dummies:len(nets.fingers) - dummies]
+    assert fingers == [gate] * 2 * len(pattern)
+    assert nets.count("pc", gate) == 2 * len(pattern)
+    inner = nets.diffusions[dummies:len(nets.diffusions) - dummies]
+    assert inner[::2] == [source] * (len(pattern) + 1)
+    assert inner[1::2] == [drains[letter] for letter in pattern]
+
+    # fingers beside a drain of each letter
+    beside = {letter: sum(inner[k] == net or inner[k + 1] == net for k in range(len(fingers)))
+              for letter, net in drains.items()}
+    assert beside["B"] / beside["A"] == pattern.count("B") / pattern.count("A")
+    assert len(fet["dummy_gates"]) == len(fet["outer"]) == 2 * dummies
+
+
+@pytest.mark.parametrize("pattern, dummies, gates, right", [
+    ("ABBA", False, 4, 3.37),
+    ("ABBA", True, 6, 4.93),
+    ("BBAAAABB", True, 10, 8.05),
+])
+def test_pair_fingers_and_dummies(pattern, dummies, gates, right):
+    cell = Cell("t")
+    pair = matched_pair(cell, "nfet_01v8", 0.5, 0.5, pattern, dummies)
+    crossing = [b for b in boxes(cell, "poly") if b[1:4:2] == pytest.approx((-0.13, 0.63))]
+    assert len(crossing) == gates
+    assert boxes(cell, "ndiff") == [pytest.approx((0, 0, right, 0.5))]
+    assert len(boxes(cell, "ndc")) == gates + 1
+    assert len(boxes(cell, "pc")) == gates
+    assert pair["well"] is None
+
+
+@pytest.mark.parametrize("pattern, dummies, gates", [
+    ("ABBA", True, 10),
+    ("BBABB", False, 10),
+    ("ABA", True, 8),
+])
+def test_mirror_fingers_and_dummies(pattern, dummies, gates):
+    cell = Cell("t")
+    fet = mirror(cell, "pfet_01v8", 1.0, 2.0, pattern, dummies)
+    crossing = [b for b in boxes(cell, "poly") if b[1:4:2] == pytest.approx((-0.13, 1.13))]
+    assert len(crossing) == gates
+    assert len(boxes(cell, "pdc")) == gates + 1
+    assert len(boxes(cell, "pc")) == gates
+    assert fet["well"] == boxes(cell, "nwell")[0]
+
+
+def test_pair_terminals_outside():
+    """gate pads beyond everything else, drains on metal2 bars above and below"""
+    cell = Cell("t")
+    pair = matched_pair(cell, "pfet_01v8", 1.0, 1.0, "ABBA", True)
+    assert pair["gate_a"][3] == pytest.approx(pair["bbox"][3])
+    assert pair["gate_b"][1] == pytest.approx(pair["bbox"][1])
+    assert pair["drain_a"][1] > 1.0 and pair["drain_b"][3] < 0
+    assert pair["source"][1] > pair["dummy_gates"][0][3]
+    assert pair["well"][1] < 0 < 1.0 < pair["well"][3]
+
+
+def test_pair_b_outside_has_b_above():
+    cell = Cell("t")
+    pair = matched_pair(cell, "nfet_01v8", 0.5, 0.5, "BAAB")
+    assert pair["gate_b"][1] > 0.5 > 0 > pair["gate_a"][3]
+
+
+@pytest.mark.parametrize("kind", ["pair", "mirror"])
+def test_matched_placed_anywhere(kind):
+    """drawn at (x, y) into a cell that holds other shapes: the same shapes and terminals, moved"""
+    draw = matched_pair if kind == "pair" else mirror
+    here, there = Cell("t"), Cell("t")
+    there.paint("metal1", -20, -20, 40, 40)
+    near = draw(here, "pfet_01v8", 0.42, 0.15, "ABBA", True)
+    far = draw(there, "pfet_01v8", 0.42, 0.15, "ABBA", True, x=1.5, y=-2.0)
+    moved = [(s[0], s[1] + 1500, s[2] - 2000, s[3] + 1500, s[4] - 2000) for s in here.shapes]
+    assert there.shapes[1:] == moved
+    assert far["source"] == pytest.approx((near["source"][0] + 1.5, near["source"][1] - 2.0,
+                                           near["source"][2] + 1.5, near["source"][3] - 2.0))
+
+
+# matched pair and mirror: limits and refusals, one step past refused and the limit drawn
+
+FETS = {"pair": matched_pair, "mirror": mirror}
+
+
+@pytest.mark.parametrize("kind", FETS)
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.355)])
+def test_matched_width_below_kit(kind, device, width):
+    with pytest.raises(LayoutError, match=f"{device} width {width} um is below"):
+        FETS[kind](Cell("t"), device, width, 1.0)
+
+
+@pytest.mark.parametrize("kind", FETS)
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.36)])
+def test_matched_width_at_kit(kind, device, width):
+    FETS[kind](Cell("t"), device, width, 1.0)
+
+
+@pytest.mark.parametrize("kind", FETS)
+def test_matched_length_limit(kind):
+    with pytest.raises(LayoutError, match=r"poly\.1a"):
+        FETS[kind](Cell("t"), "nfet_01v8", 1.0, 0.145)
+    FETS[kind](Cell("t"), "nfet_01v8", 1.0, 0.15)
+
+
+@pytest.mark.parametrize("kind", FETS)
+def test_matched_unknown_device(kind):
+    with pytest.raises(LayoutError, match="unknown device 'nokit'"):
+        FETS[kind](Cell("t"), "nokit", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("kind", FETS)
+@pytest.mark.parametrize("pattern, message", [
+    ("", "empty pattern"),
+    ("ABCA", "letters other than A and B"),
+    ("abba", "letters other than A and B"),
+    (["A", "B", "B", "A"], "must be a string"),
+    ("ABAB", "not a palindrome"),
+    ("ABBAB", "not a palindrome"),
+])
+def test_matched_pattern_refused(kind, pattern, message):
+    with pytest.raises(LayoutError, match=message):
+        FETS[kind](Cell("t"), "nfet_01v8", 1.0, 1.0, pattern)
+
+
+@pytest.mark.parametrize("kind", FETS)
+def test_matched_dummies_must_be_bool(kind):
+    with pytest.raises(LayoutError, match="dummies must be True or False"):
+        FETS[kind](Cell("t"), "nfet_01v8", 1.0, 1.0, "ABBA", dummies=1)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("A", "1 A and 0 B fingers"),
+    ("AABAA", "4 A and 1 B fingers"),
+    ("ABBBBA", "2 A and 4 B fingers"),
+    ("ABABBABA", "cannot share one source"),
+    ("BABAABAB", "cannot share one source"),
+])
+def test_pair_not_common_centroid(pattern, message):
+    with pytest.raises(LayoutError, match=message):
+        matched_pair(Cell("t"), "pfet_01v8", 1.0, 1.0, pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "AABBBBAA", "ABBAABBA", "BAABBAAB"])
+def test_pair_common_centroid_drawn(pattern):
+    matched_pair(Cell("t"), "pfet_01v8", 1.0, 1.0, pattern)
+
+
+@pytest.mark.parametrize("pattern, message", [("A", "no B"), ("AAA", "no B"), ("BB", "no A")])
+def test_mirror_needs_both_letters(pattern, message):
+    with pytest.raises(LayoutError, match=message):
+        mirror(Cell("t"), "nfet_01v8", 1.0, 2.0, pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABA", "BAB", "BBABB", "AABBBAA"])
+def test_mirror_palindromes_drawn(pattern):
+    mirror(Cell("t"), "nfet_01v8", 1.0, 2.0, pattern)
+
+
 # test cells of the signoff grid
 
 CASES = Path(__file__).parent / "cases" / "primitives"
@@ -317,6 +604,19 @@ def test_cells_labelled_in_port_order():
     for name in grid.CELLS:
         cell = layout.draw(name)
         assert [text for text, _, _, index in cell.labels if index] == list(grid.PORTS[name])
+
+
+def test_mirror_bench_covers_grid():
+    deck = (CASES / "mirrors.sp").read_text()
+    grid = load("grid")
+    instances = {line.split()[-1]: line.split()[0][1:] for line in deck.splitlines() if line.startswith("x")}
+    assert set(instances) == set(grid.PAIRS) | set(grid.MIRRORS)
+    for name, spec in grid.MIRRORS.items():
+        ratio = spec["pattern"].count("B") / spec["pattern"].count("A")
+        case = deck.split(f"let ratio = -i(v{instances[name]})/100n\n")[1].split("let ratio")[0]
+        assert f"let error = (ratio/{ratio:g} - 1)*100" in case
+    loop = next(line for line in deck.splitlines() if line.startswith("foreach cell"))
+    assert loop.split()[2:] == [instances[name] for name in grid.PAIRS]
 
 
 def test_unknown_test_cell():

@@ -21,9 +21,34 @@ STRIPS = {
     "strip_wide_t1": {"widths": (1.0, 0.42, 0.42), "length": 0.5},
 }
 
+# differential pairs, with the nets of the diffusions between their fingers written out by hand
+PAIRS = {
+    "pair_pfet": {"device": "pfet_01v8", "width": 1.0, "length": 1.0, "pattern": "ABBA", "dummies": True,
+                  "nets": ("DA", "S", "DB", "S", "DA")},
+    "pair_nfet": {"device": "nfet_01v8", "width": 0.5, "length": 0.5, "pattern": "ABBA", "dummies": False,
+                  "nets": ("DA", "S", "DB", "S", "DA")},
+    # the shortest gate at the narrowest width of Magic's full rules (diff/tap.2: 0.42 um, not the
+    # models' 0.36 um), B at the ends, sources at the ends
+    "pair_nfet_min": {"device": "nfet_01v8", "width": 0.42, "length": 0.15, "pattern": "BBAAAABB",
+                      "dummies": True, "nets": ("S", "DB", "S", "DA", "S", "DA", "S", "DB", "S")},
+}
+
+# current mirrors. The ratio bench holds the input diode at about 0.55 V and the output at VDD/2,
+# and that drain voltage step alone moves a 1.0/2.0 um nfet mirror (two fingers each side) by
+# 6.3 % at tt and 8.4 % at ff, past the 5 % row; wide fingers are worse at 100 nA (four 1.0/6.0 um
+# input fingers: 4.6 % at ff). The two cells here, 0.5 um fingers at L = 8 um (four input fingers)
+# and L = 6 um (two), stay within 2.5 % (runs on signoff's models)
+MIRRORS = {
+    "mirror_nfet": {"device": "nfet_01v8", "width": 0.5, "length": 8.0, "pattern": "ABBA", "dummies": True},
+    "mirror_nfet_ratio": {"device": "nfet_01v8", "width": 0.5, "length": 6.0, "pattern": "BBABB",
+                          "dummies": False},
+}
+
 PORTS = {
     **{name: ("D", "G", "S", "B") for name in (*MOSFETS, *SIDE_TAPS)},
     **{name: ("PHI1", "PHI2", "VB1", "VB2", "INT", "VDD") for name in STRIPS},
+    **{name: ("DA", "DB", "GA", "GB", "S", "B") for name in PAIRS},
+    **{name: ("DA", "DB", "G", "S", "B") for name in MIRRORS},
 }
 
 CELLS = tuple(PORTS)
@@ -33,3 +58,11 @@ def diffusion_nets(fingers, dummies):
     """net of each contacted diffusion from left to right, sources first"""
     nets = ["S" if k % 2 == 0 else "D" for k in range(fingers + 1)]
     return ["B", *nets, "B"] if dummies else nets
+
+
+def mirror_nets(pattern):
+    """net of each diffusion of a mirror from left to right: sources between the drains of the letters"""
+    nets = ["S"]
+    for letter in pattern:
+        nets += ["D" + letter, "S"]
+    return nets

@@ -7,19 +7,15 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[2]
 sys.path[:0] = [str(ROOT), str(HERE)]
 
-from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
+from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
-from primitives.devices import PAD  # noqa: E402
+from primitives import matched_pair, mirror  # noqa: E402
+from primitives.devices import PAD, VIA, VIA_EXTRA, via_nm  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 from blocks.injector.layout import draw as draw_injector  # noqa: E402
 
 CLEAR = to_nm(RULES["difftap.3"])
 CUT = to_nm(RULES["mcon.1"])
-
-# Magic draws via1 as 0.26 um with its enclosures; metal1 and metal2 need 0.03 um more on
-# two opposite sides, which are taken in y throughout
-VIA = 260
-VIA_EXTRA = 30
 OPENING = 390
 
 
@@ -27,19 +23,18 @@ def nm(box):
     return tuple(to_nm(v) for v in box)
 
 
-def contact(cell, strip, via):
-    """mcon in the middle of a diffusion's li and its metal1 pad, with via1 over it if asked"""
+def contact(cell, strip, with_via):
+    """mcon in the middle of a diffusion's li and its metal1 pad, as long as a via1's metal, with
+    via1 over it if asked; returns the pad and the via's metal (or None)"""
     x0, y0, x1, y1 = nm(strip)
     cut_y = (y0 + y1 - CUT) // 10 * 5
     cell.paint_nm("mcon", x0, cut_y, x0 + CUT, cut_y + CUT)
     inset = (VIA - CUT) // 2
-    hole = (x0 - inset, cut_y - inset, x1 + inset, cut_y + CUT + inset)
     margin = to_nm(RULES["met1.5"])
-    pad = (x0 - margin, hole[1] - VIA_EXTRA, x1 + margin, hole[3] + VIA_EXTRA)
+    metal = via_nm(cell, x0 - inset, cut_y - inset) if with_via else None
+    pad = (x0 - margin, cut_y - inset - VIA_EXTRA, x1 + margin, cut_y + CUT + inset + VIA_EXTRA)
     cell.paint_nm("metal1", *pad)
-    if via:
-        cell.paint_nm("via1", *hole)
-    return pad, hole
+    return pad, metal
 
 
 def wire_mosfet(cell, name):
@@ -49,22 +44,22 @@ def wire_mosfet(cell, name):
     if len(nets) != len(fet["diffusions"]):
         raise LayoutError(f"{name}: mosfet drew {len(fet['diffusions'])} diffusions, the grid wires {len(nets)}")
     pads = {"S": [], "D": [], "B": []}
-    holes = {"S": [], "D": []}
+    vias = {"S": [], "D": []}
     for strip, net in zip(fet["diffusions"], nets):
-        pad, hole = contact(cell, strip, net != "B")
+        pad, metal = contact(cell, strip, net != "B")
         pads[net].append(pad)
         if net != "B":
-            holes[net].append(hole)
+            vias[net].append(metal)
 
     # sources down and drains up on metal2, each to its own bar
     x0, y0, x1, y1 = nm(fet["bbox"])
     for net, bar in (("S", (y0 - VIA, y0)), ("D", (y1, y1 + VIA))):
-        column = holes[net]
-        for hole in column:
+        column = vias[net]
+        for metal in column:
             if net == "S":
-                cell.paint_nm("metal2", hole[0], bar[0], hole[2], hole[3] + VIA_EXTRA)
+                cell.paint_nm("metal2", metal[0], bar[0], metal[2], metal[3])
             else:
-                cell.paint_nm("metal2", hole[0], hole[1] - VIA_EXTRA, hole[2], bar[1])
+                cell.paint_nm("metal2", metal[0], metal[1], metal[2], bar[1])
         cell.paint_nm("metal2", column[0][0], bar[0], column[-1][2], bar[1])
     return fet, pads
 
@@ -76,17 +71,42 @@ def draw_mosfet(name):
     x0, y0, x1, y1 = cell.bbox_nm({shape[0] for shape in cell.shapes} - {"nwell"})
     ring = guard_ring(cell, kind, to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
 
-    # dummies: gates and outer diffusions to the ring
+    bottom = tie_dummies(cell, ring, [to_um(pad) for pad in pads["B"]], fet["dummy_gates"])
+    labels(cell, name, {"D": pads["D"][0], "G": nm(fet["gate"]), "S": pads["S"][0], "B": bottom})
+    return cell
+
+
+def tie_dummies(cell, ring, outer, gates):
+    """dummies on metal1: outer diffusions (pads in um) to the ring's sides, gates down to its bottom;
+    returns the ring's bottom side"""
     bottom, _, left, right = (nm(side) for side in ring["metal"])
-    if pads["B"]:
-        first, last = pads["B"]
+    if outer:
+        first, last = (nm(pad) for pad in outer)
         cell.paint_nm("metal1", left[2], first[1], first[0], first[3])
         cell.paint_nm("metal1", last[2], last[1], right[0], last[3])
-    for pad in fet["dummy_gates"]:
+    for pad in gates:
         pad = nm(pad)
         cell.paint_nm("metal1", pad[0], bottom[3], pad[2], pad[1])
+    return bottom
 
-    labels(cell, name, {"D": pads["D"][0], "G": nm(fet["gate"]), "S": pads["S"][0], "B": bottom})
+
+def draw_matched(name):
+    """a pair or a mirror in a tap ring, its dummies tied to the ring"""
+    spec = PAIRS.get(name) or MIRRORS[name]
+    cell = Cell(name)
+    args = spec["device"], spec["width"], spec["length"], spec["pattern"], spec["dummies"]
+    if name in PAIRS:
+        fet = matched_pair(cell, *args)
+        boxes = {"GA": fet["gate_a"], "GB": fet["gate_b"]}
+    else:
+        fet = mirror(cell, *args)
+        boxes = {"G": fet["gate"]}
+    boxes.update(DA=fet["drain_a"], DB=fet["drain_b"], S=fet["source"])
+    kind = "p" if spec["device"] == "nfet_01v8" else "n"
+    x0, y0, x1, y1 = nm(fet["bbox"])
+    ring = guard_ring(cell, kind, to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
+    bottom = tie_dummies(cell, ring, fet["outer"], fet["dummy_gates"])
+    labels(cell, name, {**{net: nm(box) for net, box in boxes.items()}, "B": bottom})
     return cell
 
 
@@ -120,6 +140,8 @@ def draw(name):
         return draw_side_tap(name)
     if name in STRIPS:
         return draw_strip(name)
+    if name in PAIRS or name in MIRRORS:
+        return draw_matched(name)
     raise LayoutError(f"no test cell {name!r}")
 
 

@@ -119,3 +119,58 @@ XT1 n12 VB1 PHI1 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1
 XT2 n23 VB2 n12 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
 XT3 INT PHI2 n23 VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42
 .ends
+
+.subckt pair_pfet DA DB GA GB S B
+XA1 DA GA S B sky130_fd_pr__pfet_01v8 L=1 W=1
+XB1 DB GB S B sky130_fd_pr__pfet_01v8 L=1 W=1
+XB2 DB GB S B sky130_fd_pr__pfet_01v8 L=1 W=1
+XA2 DA GA S B sky130_fd_pr__pfet_01v8 L=1 W=1
+XDL DA B B B sky130_fd_pr__pfet_01v8 L=1 W=1
+XDR DA B B B sky130_fd_pr__pfet_01v8 L=1 W=1
+.ends
+
+.subckt pair_nfet DA DB GA GB S B
+XA1 DA GA S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.5
+XB1 DB GB S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.5
+XB2 DB GB S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.5
+XA2 DA GA S B sky130_fd_pr__nfet_01v8 L=0.5 W=0.5
+.ends
+
+.subckt pair_nfet_min DA DB GA GB S B
+XB1 DB GB S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XB2 DB GB S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XA1 DA GA S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XA2 DA GA S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XA3 DA GA S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XA4 DA GA S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XB3 DB GB S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XB4 DB GB S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDL S B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XDR S B B B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt mirror_nfet DA DB G S B
+XA1 DA G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XA2 DA G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XB1 DB G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XB2 DB G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XB3 DB G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XB4 DB G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XA3 DA G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XA4 DA G S B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XDL S B B B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+XDR S B B B sky130_fd_pr__nfet_01v8 L=8 W=0.5
+.ends
+
+.subckt mirror_nfet_ratio DA DB G S B
+XB1 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB2 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB3 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB4 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XA1 DA G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XA2 DA G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB5 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB6 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB7 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+XB8 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
+.ends

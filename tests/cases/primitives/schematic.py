@@ -4,7 +4,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
-from grid import MOSFETS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
+from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -31,6 +31,28 @@ def strip_lines(spec):
             device("T3", "INT", "PHI2", "n23", "VDD", "pfet_01v8", w3, length)]
 
 
+def fingers(spec, gates, nets):
+    """one device for each finger: gates[k] is its gate, nets its diffusions (drain or source beside it)"""
+    args = spec["device"], spec["width"], spec["length"]
+    lines, counts = [], {}
+    for k, gate in enumerate(gates):
+        drain = next(net for net in nets[k:k + 2] if net != "S")
+        counts[drain] = counts.get(drain, 0) + 1
+        lines.append(device(f"{drain[1]}{counts[drain]}", drain, gate, "S", "B", *args))
+    if spec["dummies"]:
+        lines.append(device("DL", nets[0], "B", "B", "B", *args))
+        lines.append(device("DR", nets[-1], "B", "B", "B", *args))
+    return lines
+
+
+def pair_lines(spec):
+    return fingers(spec, ["G" + letter for letter in spec["pattern"]], spec["nets"])
+
+
+def mirror_lines(spec):
+    return fingers(spec, ["G"] * 2 * len(spec["pattern"]), mirror_nets(spec["pattern"]))
+
+
 def text():
     lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
     for name, ports in PORTS.items():
@@ -39,6 +61,10 @@ def text():
             lines += mosfet_lines(MOSFETS.get(name) or SIDE_TAPS[name])
         elif name in STRIPS:
             lines += strip_lines(STRIPS[name])
+        elif name in PAIRS:
+            lines += pair_lines(PAIRS[name])
+        elif name in MIRRORS:
+            lines += mirror_lines(MIRRORS[name])
         else:
             raise ValueError(f"no schematic for test cell {name}")
         lines += [".ends", ""]
