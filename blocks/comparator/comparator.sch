@@ -221,7 +221,7 @@ C {lab_pin.sym} 980 -400 0 0 {name=l46 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1020 -400 0 1 {name=l47 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1020 -370 0 1 {name=l48 sig_type=std_logic lab=x}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -400 0 0 {name=N1I
-W=1
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -240,9 +240,9 @@ C {lab_pin.sym} 1220 -400 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -370 0 1 {name=l52 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=N1L
 W=0.42
-L=1
+L=0.5
 nf=1
-mult=8
+mult=16
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -348,9 +348,9 @@ C {lab_pin.sym} 1020 -200 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -170 0 1 {name=l76 sig_type=std_logic lab=n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=N2L
 W=0.42
-L=1
+L=0.5
 nf=1
-mult=16
+mult=8
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
