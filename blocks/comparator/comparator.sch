@@ -41,7 +41,7 @@ C {lab_pin.sym} 380 -600 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 420 -600 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 -570 0 1 {name=l8 sig_type=std_logic lab=vs}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -600 0 0 {name=M1
-W=0.5
+W=1
 L=0.5
 nf=1
 mult=2
@@ -59,7 +59,7 @@ C {lab_pin.sym} 580 -600 0 0 {name=l10 sig_type=std_logic lab=INT}
 C {lab_pin.sym} 620 -600 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 -570 0 1 {name=l12 sig_type=std_logic lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M2
-W=0.5
+W=1
 L=0.5
 nf=1
 mult=2
@@ -77,7 +77,7 @@ C {lab_pin.sym} 780 -600 0 0 {name=l14 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 820 -600 0 1 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -570 0 1 {name=l16 sig_type=std_logic lab=dm}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -600 0 0 {name=N1
-W=0.42
+W=0.84
 L=1
 nf=1
 mult=2
@@ -95,7 +95,7 @@ C {lab_pin.sym} 980 -600 0 0 {name=l18 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1020 -600 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 -570 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=N2
-W=0.42
+W=0.84
 L=1
 nf=1
 mult=2
