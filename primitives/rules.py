@@ -26,9 +26,9 @@ RULES = {
     "nwell.1": 0.84,
 }
 
-# narrowest bin of the kit's models
+# narrowest transistor that Magic's full rules take (diff/tap.2); the nfet models bin from 0.36 um
 MIN_WIDTH = {
-    "nfet_01v8": 0.36,
+    "nfet_01v8": 0.42,
     "pfet_01v8": 0.42,
 }
 

@@ -20,13 +20,13 @@ def strip(widths=(0.42, 0.42, 0.42), length=0.5, **options):
 
 # limits: one step past is refused, the limit itself is drawn
 
-@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.355)])
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.415)])
 def test_width_below_kit(device, width):
     with pytest.raises(LayoutError, match=f"{device} width {width} um is below"):
         mosfet(Cell("t"), device, width, 0.5)
 
 
-@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.36)])
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.42)])
 def test_width_at_kit(device, width):
     mosfet(Cell("t"), device, width, 0.5)
 
@@ -492,14 +492,14 @@ FETS = {"pair": matched_pair, "mirror": mirror}
 
 
 @pytest.mark.parametrize("kind", FETS)
-@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.355)])
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.415), ("nfet_01v8", 0.415)])
 def test_matched_width_below_kit(kind, device, width):
     with pytest.raises(LayoutError, match=f"{device} width {width} um is below"):
         FETS[kind](Cell("t"), device, width, 1.0)
 
 
 @pytest.mark.parametrize("kind", FETS)
-@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.36)])
+@pytest.mark.parametrize("device, width", [("pfet_01v8", 0.42), ("nfet_01v8", 0.42)])
 def test_matched_width_at_kit(kind, device, width):
     FETS[kind](Cell("t"), device, width, 1.0)
 
