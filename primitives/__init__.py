@@ -1,3 +1,6 @@
 from .devices import guard_ring, injector_strip, matched_pair, mirror, mosfet, via
 from .magic import Cell, LayoutError, write_gds
 from .rules import LAYERS, MIN_WIDTH, RULES
+from .place import drawn, place
+from .trigger import trigger_inverter
+from .taps import tap_row

@@ -51,6 +51,17 @@ PORTS = {
     **{name: ("DA", "DB", "G", "S", "B") for name in MIRRORS},
 }
 
+# current-starved inverters: the comparator's first stage with three n limit fingers, and one
+# without the feedback branch
+TRIGGERS = {
+    "trigger_feedback": {"p_input": (0.42, 0.25), "n_input": (1.0, 0.15), "p_limit": (0.42, 1.0, 2),
+                         "n_limit": (0.42, 1.0, 3), "feedback": ((0.42, 0.25), (0.42, 1.0, 2))},
+    "trigger_plain": {"p_input": (0.42, 0.25), "n_input": (0.42, 0.15), "p_limit": (0.42, 1.0, 4),
+                      "n_limit": (0.42, 1.0, 4), "feedback": None},
+}
+PORTS.update({name: ("IN", "OUT", "VBP", "VBN", *(("FB",) if spec["feedback"] else ()), "VDD", "VSS")
+              for name, spec in TRIGGERS.items()})
+
 CELLS = tuple(PORTS)
 
 

@@ -10,6 +10,8 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
 from primitives import matched_pair, mirror  # noqa: E402
+from grid import TRIGGERS  # noqa: E402
+from primitives import tap_row, trigger_inverter  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, via_nm  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 from blocks.injector.layout import draw as draw_injector  # noqa: E402
@@ -128,6 +130,32 @@ def draw_strip(name):
     return draw_injector(name, spec["widths"], spec["length"])
 
 
+def draw_trigger(name):
+    """a trigger inverter between a well tap above and a substrate tap below, its buses tied to them"""
+    spec = TRIGGERS[name]
+    cell = Cell(name)
+    fet = trigger_inverter(cell, spec["p_input"], spec["n_input"], spec["p_limit"], spec["n_limit"],
+                           spec["feedback"])
+    x0, y0, x1, y1 = nm(fet["bbox"])
+    space = to_nm(RULES["met1.2"])
+    well_tap = tap_row(cell, "n", *to_um((x0, x1, y1 + space)))
+    substrate = tap_row(cell, "p", *to_um((x0, x1, y0 - space - PAD)))
+    well = nm(fet["well"])
+    cell.paint_nm("nwell", well[0], well[1], well[2], nm(well_tap["well"])[1])
+    vdd, vss = nm(fet["vdd"]), nm(fet["vss"])
+    cell.paint_nm("metal1", vdd[0], vdd[3], vdd[0] + PAD, y1 + space)
+    cell.paint_nm("metal1", vss[0], y0 - space, vss[0] + PAD, vss[1])
+
+    boxes = {"IN": fet["input"], "OUT": fet["output"], "FB": fet["feedback"],
+             "VDD": well_tap["metal"][0], "VSS": substrate["metal"][0]}
+    for port in PORTS[name]:
+        if port in ("VBP", "VBN"):
+            cell.label(port, "metal2", fet["p_bias" if port == "VBP" else "n_bias"], port=True)
+        else:
+            cell.label(port, "metal1", boxes[port], port=True)
+    return cell
+
+
 def labels(cell, name, boxes):
     for port in PORTS[name]:
         cell.label(port, "metal1", to_um(boxes[port]), port=True)
@@ -142,6 +170,8 @@ def draw(name):
         return draw_strip(name)
     if name in PAIRS or name in MIRRORS:
         return draw_matched(name)
+    if name in TRIGGERS:
+        return draw_trigger(name)
     raise LayoutError(f"no test cell {name!r}")
 
 

@@ -174,3 +174,29 @@ XB6 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
 XB7 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
 XB8 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
 .ends
+
+.subckt trigger_feedback IN OUT VBP VBN FB VDD VSS
+XPL1 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPL2 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPI OUT IN p VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.42
+XNI OUT IN n VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1
+XNL1 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XNL2 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XNL3 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XPF OUT FB f VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.42
+XFL1 f VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XFL2 f VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+.ends
+
+.subckt trigger_plain IN OUT VBP VBN VDD VSS
+XPL1 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPL2 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPL3 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPL4 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
+XPI OUT IN p VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.42
+XNI OUT IN n VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XNL1 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XNL2 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XNL3 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+XNL4 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
+.ends

@@ -5,6 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
+from grid import TRIGGERS  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -53,6 +54,20 @@ def mirror_lines(spec):
     return fingers(spec, ["G"] * 2 * len(spec["pattern"]), mirror_nets(spec["pattern"]))
 
 
+def trigger_lines(spec):
+    pfet, nfet = "pfet_01v8", "nfet_01v8"
+    (pw, pl, pm), (nw, nl, nm) = spec["p_limit"], spec["n_limit"]
+    lines = [device(f"PL{k + 1}", "p", "VBP", "VDD", "VDD", pfet, pw, pl) for k in range(pm)]
+    lines.append(device("PI", "OUT", "IN", "p", "VDD", pfet, *spec["p_input"]))
+    lines.append(device("NI", "OUT", "IN", "n", "VSS", nfet, *spec["n_input"]))
+    lines += [device(f"NL{k + 1}", "n", "VBN", "VSS", "VSS", nfet, nw, nl) for k in range(nm)]
+    if spec["feedback"]:
+        (fw, fl), (lw, ll, lm) = spec["feedback"]
+        lines.append(device("PF", "OUT", "FB", "f", "VDD", pfet, fw, fl))
+        lines += [device(f"FL{k + 1}", "f", "VBP", "VDD", "VDD", pfet, lw, ll) for k in range(lm)]
+    return lines
+
+
 def text():
     lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
     for name, ports in PORTS.items():
@@ -65,6 +80,8 @@ def text():
             lines += pair_lines(PAIRS[name])
         elif name in MIRRORS:
             lines += mirror_lines(MIRRORS[name])
+        elif name in TRIGGERS:
+            lines += trigger_lines(TRIGGERS[name])
         else:
             raise ValueError(f"no schematic for test cell {name}")
         lines += [".ends", ""]
