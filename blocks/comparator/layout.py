@@ -151,9 +151,6 @@ def draw(name="comparator"):
     rail_low, rail_high = nm(low["metal"][0]), nm(high["metal"][0])
     mid_left, mid_right = (nm(box) for box in mid["metal"])
     paint("metal1", left, rail_low[1], left + PAD, rail_high[3])
-    paint("metal2", *rail_low)
-    for cx in range(left + 1000, right - 500, 2000):
-        via(cx, centre(rail_low)[1], along="x")
 
     # wells: one over the bottom row and its tap, one over stage 2 and the top tap
     well_low, well_high = nm(low["well"]), nm(high["well"])
@@ -170,9 +167,10 @@ def draw(name="comparator"):
     # bottom row: vt on metal1 in the gap like stage 1's node buses, vb bridged, MPT and MPB sources
     # down to the rail with a jog past their gate pads
     vt = [pads["mpt"][1]] + pads["mt"][0::2]
+    vt_low = max(pad[3] for pad in vt) + SPACE
     for pad in vt:
-        paint("metal1", pad[0], pad[3], pad[2], pad[3] + SPACE)
-    paint("metal1", vt[0][0], vt[0][3] + SPACE, vt[-1][2], vt[0][3] + SPACE + 170)
+        paint("metal1", pad[0], pad[3], pad[2], vt_low)
+    paint("metal1", vt[0][0], vt_low, vt[-1][2], vt_low + 170)
     paint("metal1", pads["mpb"][1][0], pads["mpb"][1][1], pads["mb"][0][2], pads["mpb"][1][3])
     for pad in (pads["mpt"][0], pads["mpb"][0]):
         paint("metal1", pad[0] - 400, pad[1], pad[2], pad[3])
