@@ -390,3 +390,39 @@ C {ipin.sym} 60 -540 0 0 {name=p5 lab=HOLD}
 C {opin.sym} 1700 -500 0 0 {name=p6 lab=FIRE}
 C {iopin.sym} 1700 -460 0 0 {name=p7 lab=VDD}
 C {iopin.sym} 1700 -420 0 0 {name=p8 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=MDP
+W=1
+L=0.5
+nf=1
+mult=2
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l85 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 200 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 200 0 1 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 230 0 1 {name=l88 sig_type=std_logic lab=dm}
+C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MDN
+W=0.84
+L=1
+nf=1
+mult=2
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 420 170 0 1 {name=l89 sig_type=std_logic lab=dm}
+C {lab_pin.sym} 380 200 0 0 {name=l90 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 200 0 1 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 230 0 1 {name=l92 sig_type=std_logic lab=VSS}
