@@ -243,10 +243,6 @@ def test_missing_cell_fails(tmp_path, bench):
     assert figures == {}
 
 
-@pytest.mark.xfail(strict=True, reason="the bench counts a decision only when FIRE rises after INT "
-                   "has crossed VREF, so a cell whose threshold lies above VREF by more than the 5 pA "
-                   "ramp's travel during its delay reads as not firing at 5 pA (ramps_fired 5, "
-                   "delay_5p_us 100)")
 def test_raised_threshold_fires_every_ramp(tmp_path):
     run, figures = planted_bench(tmp_path, instance=f"{NOMINAL} offset=3m")
     assert run.returncode == 0, run.stderr

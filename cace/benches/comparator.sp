@@ -33,7 +33,9 @@ bint INT 0 v=v(ramp) + 27m*(
 set num_threads=1
 
 * figures are set before the first analysis, so they live in the const plot and
-* outlast each reset; a decision that is not found leaves its failing value in place
+* outlast each reset; a decision that is not found leaves its failing value in place.
+* A decision counts from the start of its ramp, so a threshold above VREF gives a
+* negative delay rather than a missing decision.
 let threshold = 0.5
 let fired = 0
 let delay_5n = 100000
@@ -55,7 +57,7 @@ let t_cross = -1
 let t_fire = -1
 meas tran t_cross when v(INT)=$&threshold fall=1
 meas tran t_fire when v(FIRE)=$&half rise=1
-if t_fire > t_cross
+if t_fire > 19.85u
   if t_cross > 0
     meas tran level find v(INT) at=t_fire
     let const.fired = const.fired + 1
@@ -115,7 +117,7 @@ let t_cross = -1
 let t_fire = -1
 meas tran t_cross when v(INT)=$&threshold fall=1
 meas tran t_fire when v(FIRE)=$&half rise=1
-if t_fire > t_cross
+if t_fire > 18.5u
   if t_cross > 0
     let const.fired = const.fired + 1
     let const.delay_500p = (t_fire - t_cross)*1e9
@@ -134,7 +136,7 @@ let t_cross = -1
 let t_fire = -1
 meas tran t_cross when v(INT)=$&threshold fall=1
 meas tran t_fire when v(FIRE)=$&half rise=1
-if t_fire > t_cross
+if t_fire > 5u
   if t_cross > 0
     let const.fired = const.fired + 1
     let const.delay_5p = (t_fire - t_cross)*1e6
