@@ -1,4 +1,4 @@
-from .devices import guard_ring, injector_strip, matched_pair, mirror, mosfet, via
+from .devices import diode_pair, guard_ring, injector_strip, matched_pair, mirror, mosfet, via
 from .magic import Cell, LayoutError, write_gds
 from .rules import LAYERS, MIN_WIDTH, RULES
 from .place import drawn, place

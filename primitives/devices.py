@@ -320,10 +320,12 @@ def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
     """fingers on one strip, joined on three levels; every size in nm, checked by the caller
 
     bars[k] is "top" or "bottom": the poly bar that finger k joins (the fingers at the ends join
-    the top bar); nets[k] is the net of diffusion k: "source", or "up" or "down" for the drain
-    brought out above or below on metal2. From the strip outwards: above, the top bar, the source
-    bar on metal1, the metal2 bar of "up" and the top gate's pad; below, the dummies' heads, the
-    bottom bar, the metal2 bar of "down" and the bottom gate's pad. Returns boxes in nm.
+    the top bar); nets[k] is the net of diffusion k: "source", "up" or "down" for the drain
+    brought out above or below on metal2, or "gate" for a drain tied to the top bar by li (a
+    diode), whose metal1 pads then stand in for the top gate's pad. From the strip outwards: above,
+    the top bar, the source bar on metal1, the metal2 bar of "up" and the top gate's pad; below, the
+    dummies' heads, the bottom bar, the metal2 bar of "down" and the bottom gate's pad. Returns
+    boxes in nm.
     """
     diffusion, contact = DIFFUSION[device]
     start = len(cell.shapes)
@@ -355,14 +357,14 @@ def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
     pads = pads[dummies:len(pads) - dummies]
     vias = {"up": [], "down": []}
     for left, net in zip(lefts[dummies:], nets):
-        if net != "source":
+        if net in vias:
             vias[net].append(via_nm(cell, left - inset, cut_y - inset))
 
     # the poly bars; a bar that passes over fingers of the other bar clears their end caps
     inset = floor_grid((length - CUT) // 2)
     overhang = max(0, rule("licon.8") - inset)
     clear = max(pc_space(device), rule("poly.8") + rule("poly.2") + rule("licon.8a"))
-    heads = {}
+    heads, bar_li = {}, {}
     for side in ("top", "bottom"):
         own = [gate for gate, bar in zip(real, bars) if bar == side]
         if not own:
@@ -378,8 +380,18 @@ def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
             else:
                 cell.paint_nm("poly", gate, far, gate + length, y)
             cell.paint_nm("pc", gate + inset, near, gate + inset + CUT, far)
-        cell.paint_nm("li", own[0] + inset - rule("li.5"), near, own[-1] + inset + CUT + rule("li.5"), far)
+        bar_li[side] = (own[0] + inset - rule("li.5"), near, own[-1] + inset + CUT + rule("li.5"), far)
+        cell.paint_nm("li", *bar_li[side])
         heads[side] = (own[len(own) // 2] + inset, near, far)
+
+    # diodes: li from the contact up to the top bar's li, which is at least li.3 above the other contacts' li
+    tied = [left for left, net in zip(lefts[dummies:], nets) if net == "gate"]
+    if tied and "top" not in heads:
+        raise LayoutError("a drain tied to the gate needs fingers on the top bar")
+    for left in tied:
+        x0, near, x1, far = bar_li["top"]
+        cell.paint_nm("li", left, top - margin + rule("li.5"), left + CUT, far)
+        cell.paint_nm("li", min(left, x0), near, max(left + CUT, x1), far)
 
     dummy_pads = []
     for gate in (gates[0], gates[-1]) if dummies else ():
@@ -415,6 +427,8 @@ def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
     # gate pads beyond all metal1, on li from the bars
     gate_pads = {}
     for side, (pc_x, near, far) in heads.items():
+        if side == "top" and tied:
+            continue
         li_x = (pc_x - rule("li.5"), pc_x + CUT + rule("li.5"))
         metal = [s for s in cell.shapes[start:] if s[0] == "metal1"]
         if side == "top":
@@ -428,7 +442,8 @@ def wired_strip(cell, device, width, length, bars, nets, dummies, x, y):
     if device == "pfet_01v8":
         well(cell, (x, y, right, top))
     return {"top": gate_pads.get("top"), "bottom": gate_pads.get("bottom"), "up": drains.get("up"),
-            "down": drains.get("down"), "source": source, "dummy_gates": dummy_pads, "outer": outer}
+            "down": drains.get("down"), "source": source, "dummy_gates": dummy_pads, "outer": outer,
+            "tied": [pad for pad, net in zip(pads, nets) if net == "gate"]}
 
 
 def pair_nets(pattern):
@@ -482,6 +497,33 @@ def matched_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.
     drain = {outside: drawn["up"], inside: drawn["down"]}
     return terminals(cell, start, gate_a=gate["A"], gate_b=gate["B"], drain_a=drain["A"], drain_b=drain["B"],
                      source=drawn["source"], dummy_gates=drawn["dummy_gates"], outer=drawn["outer"])
+
+
+def diode_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0, y=0.0):
+    """1:1 current mirror drawn as a matched pair, one finger per letter on one strip, but with every
+    gate on the top bar and A's drains tied to that bar by li, so A is the diode
+
+    returns, in um: diode, drain_b, source, dummy_gates, outer, bbox, well
+    diode: metal1 pads of A's drains, which carry the gate too
+    drain_b: via1 on B's drain bar below the strip (metal1 and metal2)
+    source: the metal1 bar above the strip; dummy_gates: metal1 pads below the strip
+    outer: metal1 pads of the dummies' outer diffusions, for the caller to tie ([] without dummies)
+    bbox: all but the well; well: the n-well of a pfet, None for an nfet
+    """
+    width, length = check_matched(device, width, length, dummies, pattern)
+    counts = pattern.count("A"), pattern.count("B")
+    if counts[0] != counts[1]:
+        raise LayoutError(f"pattern {pattern!r} has {counts[0]} A and {counts[1]} B fingers, so not 1:1")
+    nets = pair_nets(pattern)
+    if nets is None:
+        raise LayoutError(f"pattern {pattern!r} puts a drain between an A and a B finger either way, "
+                          "so A and B cannot share one source")
+    x, y = to_nm(x), to_nm(y)
+    start = len(cell.shapes)
+    nets = [{"drain_a": "gate", "drain_b": "down"}.get(net, net) for net in nets]
+    drawn = wired_strip(cell, device, width, length, ["top"] * len(pattern), nets, dummies, x, y)
+    return terminals(cell, start, diode=drawn["tied"], drain_b=drawn["down"], source=drawn["source"],
+                     dummy_gates=drawn["dummy_gates"], outer=drawn["outer"])
 
 
 def mirror(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0, y=0.0):

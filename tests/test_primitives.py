@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from primitives import Cell, LayoutError, guard_ring, injector_strip, matched_pair, mirror, mosfet, via
-from primitives.devices import gate_head, head_width, well
+from primitives import Cell, LayoutError, diode_pair, guard_ring, injector_strip, matched_pair, mirror, mosfet
+from primitives import via
+from primitives.devices import gate_head, head_width, well, wired_strip
 
 
 def boxes(cell, layer):
@@ -401,6 +402,51 @@ def test_pair_joins_each_finger_to_its_own_nets(pattern, dummies):
 
 
 @pytest.mark.parametrize("dummies", [False, True])
+@pytest.mark.parametrize("pattern", PAIR_NETS)
+def test_diode_pair_ties_a_to_the_gate(pattern, dummies):
+    cell = Cell("t")
+    fet = diode_pair(cell, "nfet_01v8", 0.84, 1.0, pattern, dummies)
+    nets = Nets(cell, 0.84)
+    gate, drain, source = nets.of(fet["diode"][0]), nets.of(fet["drain_b"]), nets.of(fet["source"])
+    assert nets.of(fet["drain_b"], "metal2") == drain
+    assert len({gate, drain, source}) == 3
+    assert [nets.of(pad) for pad in fet["diode"]] == [gate] * PAIR_NETS[pattern].split().count("DA")
+
+    # every finger on the one bar, A's drains on it too, and no via1 on the gate
+    fingers = nets.fingers[dummies:len(nets.fingers) - dummies]
+    assert fingers == [gate] * len(pattern)
+    assert nets.count("pc", gate) == len(pattern)
+    assert nets.count("via1", gate) == 0
+    inner = nets.diffusions[dummies:len(nets.diffusions) - dummies]
+    names = {"DA": gate, "DB": drain, "S": source}
+    assert inner == [names[net] for net in PAIR_NETS[pattern].split()]
+
+    assert len(fet["dummy_gates"]) == len(fet["outer"]) == 2 * dummies
+    if dummies:
+        ends = [nets.of(pad) for pad in fet["outer"]]
+        assert not set(ends + [nets.fingers[0], nets.fingers[-1]]) & {gate, drain, source}
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_diode_bar_clears_other_contacts(device):
+    """the top bar's li, widened over A's drains, keeps li.3 from the li of every other contact"""
+    cell = Cell("t")
+    diode_pair(cell, device, 0.84, 0.5, "ABBA", True)
+    contacts = [b for b in boxes(cell, "li") if b[3] == pytest.approx(0.84 - 0.06 + 0.08)]
+    bar = max((b for b in boxes(cell, "li") if b[1] > 0.84), key=lambda b: b[2] - b[0])
+    tied = [b for b in boxes(cell, "li") if b[1] == pytest.approx(0.84 - 0.06 + 0.08)]
+    assert len(contacts) == 7 and len(tied) == 2
+    for box in contacts:
+        if not any(t[0] == box[0] for t in tied):
+            assert bar[1] - box[3] >= 0.17 - 1e-9
+
+
+def test_tied_drain_needs_top_bar():
+    with pytest.raises(LayoutError, match="needs fingers on the top bar"):
+        wired_strip(Cell("t"), "nfet_01v8", 840, 1000, ["bottom"] * 2, ["gate", "source", "down"], False, 0, 0)
+
+
+@pytest.mark.parametrize("dummies", [False, True])
 @pytest.mark.parametrize("pattern", ["ABBA", "BBABB", "ABA", "BAB", "AABBBAA"])
 def test_mirror_ratio_is_the_patterns(pattern, dummies):
     cell = Cell("t")
@@ -488,7 +534,7 @@ def test_matched_placed_anywhere(kind):
 
 # matched pair and mirror: limits and refusals, one step past refused and the limit drawn
 
-FETS = {"pair": matched_pair, "mirror": mirror}
+FETS = {"pair": matched_pair, "mirror": mirror, "diode": diode_pair}
 
 
 @pytest.mark.parametrize("kind", FETS)
@@ -547,6 +593,16 @@ def test_matched_dummies_must_be_bool(kind):
 def test_pair_not_common_centroid(pattern, message):
     with pytest.raises(LayoutError, match=message):
         matched_pair(Cell("t"), "pfet_01v8", 1.0, 1.0, pattern)
+
+
+@pytest.mark.parametrize("pattern, message", [
+    ("AABAA", "4 A and 1 B fingers, so not 1:1"),
+    ("ABBBBA", "2 A and 4 B fingers, so not 1:1"),
+    ("ABABBABA", "cannot share one source"),
+])
+def test_diode_pair_refused(pattern, message):
+    with pytest.raises(LayoutError, match=message):
+        diode_pair(Cell("t"), "nfet_01v8", 1.0, 1.0, pattern)
 
 
 @pytest.mark.parametrize("pattern", ["ABBA", "BAAB", "AABBBBAA", "ABBAABBA", "BAABBAAB"])

@@ -5,22 +5,22 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import Cell, LayoutError, drawn, matched_pair, mosfet, place, tap_row  # noqa: E402
-from primitives import trigger_inverter, write_gds  # noqa: E402
+from primitives import Cell, LayoutError, diode_pair, drawn, matched_pair, mosfet, place  # noqa: E402
+from primitives import tap_row, trigger_inverter, write_gds  # noqa: E402
 from primitives.devices import CUT, END, PAD, SHARED, VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # schematic sizes (W, L) in um
 SIZES = {
-    "pair": (0.5, 0.5), "mirror": (0.42, 1.0), "tail": (0.42, 1.0), "tail_switch": (0.42, 0.25),
+    "pair": (1.0, 0.5), "mirror": (0.84, 1.0), "tail": (0.42, 1.0), "tail_switch": (0.42, 0.25),
     "bias": (0.42, 1.0), "bias_switch": (0.42, 0.25), "bias_diode": (0.42, 1.0),
     "reset": (0.42, 0.15), "hold": (0.42, 0.15),
 }
 TAIL_FINGERS = 8
-STAGE1 = {"p_input": (0.42, 0.25), "n_input": (1.0, 0.15), "p_limit": (0.42, 1.0, 2),
-          "n_limit": (0.42, 1.0, 8), "feedback": ((0.42, 0.25), (0.42, 1.0, 2))}
+STAGE1 = {"p_input": (0.42, 0.25), "n_input": (0.42, 0.15), "p_limit": (0.42, 1.0, 2),
+          "n_limit": (0.42, 0.5, 16), "feedback": ((0.42, 0.25), (0.42, 1.0, 2))}
 STAGE2 = {"p_input": (0.42, 0.25), "n_input": (0.42, 0.15), "p_limit": (0.42, 1.0, 16),
-          "n_limit": (0.42, 1.0, 16), "feedback": None}
+          "n_limit": (0.42, 0.5, 8), "feedback": None}
 
 PFET, NFET = "pfet_01v8", "nfet_01v8"
 SPACE = rule("met1.2")
@@ -28,6 +28,7 @@ MARGIN = rule("met1.5")
 DIFF_SPACE = 270  # difftap.3
 WELL_TO_NDIFF = 340  # difftap.9
 WIRE = 210
+LI_SPACE = 170  # li.3
 
 
 def nm(value):
@@ -96,11 +97,12 @@ def draw(name="comparator"):
     pair_x = one["bbox"][2] + 250
     pair = lay.put(matched_pair, PFET, *SIZES["pair"], "ABBA", True, x=pair_x, mirror_y=True)
 
-    # mirror above the pair, its out drain (B, N2) in the pair's out column
-    probe = terminals_nm(drawn(matched_pair, NFET, *SIZES["mirror"], "ABBA", True)[1])
+    # mirror above the pair, every gate on one bar and N1's drains tied to it, its out drain (B, N2) in the
+    # pair's out column
+    probe = terminals_nm(drawn(diode_pair, NFET, *SIZES["mirror"], "ABBA", True)[1])
     mirror_x = pair["drain_b"][0] - probe["drain_b"][0]
     mirror_y = pair["bbox"][3] + SPACE - probe["bbox"][1]
-    mirror = lay.put(matched_pair, NFET, *SIZES["mirror"], "ABBA", True, x=mirror_x, y=mirror_y)
+    mirror = lay.put(diode_pair, NFET, *SIZES["mirror"], "ABBA", True, x=mirror_x, y=mirror_y)
 
     # stage 2 over a substrate tap above stage 1, its input pad over stage 1's output column
     probe = terminals_nm(drawn(trigger_inverter, **STAGE2)[1])
@@ -146,7 +148,12 @@ def draw(name="comparator"):
     top = max(two["bbox"][3], mirror["bbox"][3]) + SPACE
     low = tap_row(lay.cell, "n", *to_um((left, right, bottom)))
     high = tap_row(lay.cell, "n", *to_um((left, right, top)))
-    mid = tap_row(lay.cell, "p", *to_um((two["bbox"][0], pair["bbox"][0] - 480, middle)),
+    # the middle tap ends under the mirror's left dummy column, clear of that dummy's gate contact
+    head = mirror["dummy_gates"][0][0] + MARGIN
+    mid_end = min(pair["bbox"][0] - 480, head - rule("licon.9"), head - rule("li.5") - LI_SPACE)
+    if mid_end < mirror["outer"][0][2]:
+        raise LayoutError("the middle tap ends short of the mirror's left dummy column")
+    mid = tap_row(lay.cell, "p", *to_um((two["bbox"][0], mid_end, middle)),
                   openings=[to_um((one["output"][0], one["output"][2]))])
     rail_low, rail_high = nm(low["metal"][0]), nm(high["metal"][0])
     mid_left, mid_right = (nm(box) for box in mid["metal"])
@@ -215,7 +222,8 @@ def draw(name="comparator"):
     # vs: the tail's drains down to a metal2 track under the VBP line, over to the pair's source bar
     columns = [centre(pad)[0] for pad in pads["mt"][1::2]] + [pair["source"][0] + 295]
     tops = [pad[1] for pad in pads["mt"][1::2]] + [pair["source"][1]]
-    vs_vias = [via(cx, vs_y) for cx in columns]
+    # the pair's via runs along x to keep met2.2 from the pair's dm bar just above the track
+    vs_vias = [via(cx, vs_y) for cx in columns[:-1]] + [via(columns[-1], vs_y, along="x")]
     for cx, box, limit in zip(columns, vs_vias, tops):
         paint("metal1", cx - PAD // 2, box[1], cx + PAD // 2, limit)
     paint("metal2", vs_vias[0][0], vs_y - VIA // 2, vs_vias[-1][2], vs_y + VIA // 2)
@@ -250,37 +258,38 @@ def draw(name="comparator"):
     hold_s = pads["mfh"][0]
     paint("metal1", hold_s[0], mid_right[3], hold_s[2], hold_s[1])
 
-    # dummies: outer diffusions bridged to the A drains beside them (dm), gates onto the bridge. lvs
-    # drops a dummy only when its gate, drain and source are one net, and the schematic has no dummies
-    for fet, size in ((pair, SIZES["pair"]), (mirror, SIZES["mirror"])):
-        step = to_nm(size[1]) + SHARED
-        for outer, gate, (grow_left, grow_right) in zip(fet["outer"], fet["dummy_gates"], ((0, step), (step, 0))):
-            paint("metal1", outer[0] - grow_left, outer[1], outer[2] + grow_right, outer[3])
-            paint("metal1", gate[0], gate[3], gate[2], outer[3])
-
-    # mirror source round its left end to the middle tap
+    # dummies: gate and outer diffusion onto one metal1 column at each end, the pair's down to the VDD
+    # rail, the mirror's up to its source bar, whose left column goes on down to the middle tap; dm keeps
+    # only the dummies' inner drains
+    for outer, gate in zip(pair["outer"], pair["dummy_gates"]):
+        paint("metal1", min(outer[0], gate[0]), gate[1], max(outer[2], gate[2]), gate[3])
+        paint("metal1", outer[0], rail_low[3], outer[2], gate[3])
     source = mirror["source"]
-    column = mirror["outer"][0][0] - SPACE - WIRE
-    paint("metal1", column, source[1], source[0], source[3])
-    paint("metal1", column, mid_right[3], column + WIRE, source[3])
+    for outer, gate, foot in zip(mirror["outer"], mirror["dummy_gates"], (mid_right[3], None)):
+        paint("metal1", min(outer[0], gate[0]), gate[1], max(outer[2], gate[2]), gate[3])
+        paint("metal1", outer[0], foot or gate[1], outer[2], source[3])
+    paint("metal1", mirror["outer"][0][0], source[1], mirror["outer"][1][2], source[3])
 
-    # dm: one metal2 column from the pair's drain bar over both strips to the mirror's, with both of the
-    # mirror's gate pads on it
-    pair_dm, mirror_dm, gate_b = pair["drain_a"], mirror["drain_a"], mirror["gate_b"]
-    dm_x = gate_b[2] - VIA // 2 - 130
-    paint("metal2", dm_x, pair_dm[1], dm_x + VIA, mirror_dm[3])
-    via(dm_x + VIA // 2, centre(gate_b)[1], along="x")
-    paint("metal1", gate_b[0], gate_b[1], dm_x + VIA, gate_b[3])
-    gate_a = via(*centre(mirror["gate_a"]))
-    paint("metal2", gate_a[0], mirror_dm[3], gate_a[2], gate_a[1])
+    # dm on metal2 from the pair's right A drain up through the gap to the mirror's right diode pad; the
+    # pair is symmetric about its out column, and the out row keeps the left side
+    pair_dm, out_x = pair["drain_a"], centre(pair["drain_b"])[0]
+    start = (2 * out_x - pair_dm[2], pair["outer"][1][1], 2 * out_x - pair_dm[0], pair["outer"][1][3])
+    end = via(*centre(mirror["diode"][1]))
+    jog = pair["bbox"][3] - VIA
+    dm_wire = [(start[0], start[1], start[2], jog + VIA), (start[0], jog, end[2], jog + VIA),
+               (end[0], jog, end[2], end[3])]
+    for box in dm_wire:
+        paint("metal2", *box)
 
-    # ports in the schematic's order, and out for the benches
+    # ports in the schematic's order; out, x and dm named for the benches and the extracted netlist
     ports = (("INT", "metal1", pair["gate_b"]), ("VREF", "metal1", pair["gate_a"]),
              ("VBP", "metal2", two["p_bias"]), ("PD", "metal2", pd_track), ("HOLD", "metal1", mfh["gate"]),
              ("FIRE", "metal1", fire), ("VDD", "metal1", rail_low), ("VSS", "metal1", mid_left))
     for text, layer, box in ports:
         lay.label(text, layer, box)
     lay.label("out", "metal2", out_row, port=False)
+    lay.label("x", "metal1", one["output"], port=False)
+    lay.label("dm", "metal2", dm_wire[1], port=False)
     return lay.cell
 
 
