@@ -61,7 +61,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - The FIRE hold was tied to PD while INT stays clamped after PD falls. A comparator output left high by a burst fired the monostable 50 ns after release, and 5 to 6 packets went into the clamped INT.
      - medium
      - The delayed clamp signal releases the FIRE hold and the monostable, and the comparator output is held at rest during power-down.
-     - Wakeup bench with a second release after PD was raised during a burst, counting packets while INT is clamped (roadmap:wakeup_second_frame).
+     - The comparator's HOLD input pulls FIRE low (MFH) and PD holds its output at VSS (MRH); the comparator bench starts in power-down and prints i_pd_na (row cmp_power_down). Wakeup bench with a second release after PD was raised during a burst, counting packets while INT is clamped (roadmap:wakeup_second_frame).
    * - 11
      - A packet taken as the integral of a holding source's current depends on the output step (2236 e at 20 ns against 2547 e at 0.02 ns).
      - medium
@@ -76,7 +76,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - A static branch from VBP for the trigger's NMOS limits drew 93 nA at 0.5/2 um.
      - low
      - The branch is sized to 25 nA or less and entered in the budget.
-     - Comparator supply row (roadmap:comparator).
+     - The branch is one 0.42/1 um pfet from VBP, an eighth of the tail (12.5 nA by hand, 107.5 to 107.8 nA for tail and branch together on the extracted layout). Comparator row cmp_supply, 121 to 123 nA at the 5 pA slope on the extracted layout.
    * - 14
      - The clamp delay had no source, and as an RC of res_xhigh_po and MiM it needs about 500 um2 of MiM.
      - low
@@ -188,6 +188,6 @@ The read-out pattern set holds 12 patterns, of which 10 are distinct, because th
      - With the branch off, the trigger's NMOS limits are unbiased, so FIRE floats and drifts upward by leakage (about 0.2 V/ms at ff and 85 C). VRST sees a load step of up to 80 nA per column at each PD edge against a 40 to 60 mV margin.
      - low
      - FIRE has its own pull-down in power-down. The power-down figure is VDD current only, and the benches model VRST's source impedance.
-     - Comparator power-down bench (roadmap:comparator) and the pixel wakeup bench (roadmap:wakeup_second_frame).
+     - The comparator's FIRE hold MFH is driven by HOLD (the pixel's CLAMP), and the comparator bench prints the VDD current late in a 5 us power-down (row cmp_power_down, 1 to 86 pA over the corners and crossings on the extracted layout). VRST's load step is for the pixel wakeup bench (roadmap:wakeup_second_frame).
 
 The review found sound the leakage headroom of the 10 nA bound (at ff, 85 C and 1.62 V a 1/0.25 um pfet_01v8 leaks 1.79 pA, a 1/0.25 um nfet_01v8 2.2 pA and a 1/0.15 um nfet_01v8 34 pA), the clamp's off-state leakage into INT, a 1 us reset of the delay capacitor, and the new patterns against swapped equal-parity read selects, dead selects, stuck cells and a stuck bit line. It did not check the real pixel, extracted parasitics, mismatch or the crossings, and its VBP recovery figures rest on sizes of its own, not on a drawn pixel.

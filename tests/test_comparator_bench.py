@@ -145,7 +145,7 @@ def assert_no_decision(run, figures):
     if not figures:
         assert run.returncode != 0
         return
-    assert figures["ramps_fired"] < 6
+    assert figures["ramps_fired"] < 5
     for name, value in FAILING.items():
         assert figures[name] == value, name
 
@@ -164,7 +164,7 @@ def test_planted_delays(nominal):
     assert nominal["delay_500p_ns"] == pytest.approx(RISE_NS, abs=1.5)
     # the bench steps at most 50 ns on the 5 pA ramp
     assert nominal["delay_5p_us"] == pytest.approx(RISE_NS / 1000, abs=0.03)
-    assert nominal["ramps_fired"] == 6
+    assert nominal["ramps_fired"] == 5
 
 
 def test_planted_levels(nominal):
@@ -209,7 +209,7 @@ def test_planted_shifts_read_as_magnitudes(shifted):
     assert figures["burst_shift_mv"] == pytest.approx(3, abs=0.1)
     assert figures["burst_ramp_shift_mv"] == pytest.approx(3, abs=0.1)
     assert figures["power_shift_mv"] == pytest.approx(3, abs=0.1)
-    assert figures["ramps_fired"] == 6
+    assert figures["ramps_fired"] == 5
 
 
 def test_planted_supply_just_past_limits(shifted):
@@ -247,7 +247,7 @@ def test_raised_threshold_fires_every_ramp(tmp_path):
     run, figures = planted_bench(tmp_path, instance=f"{NOMINAL} offset=3m")
     assert run.returncode == 0, run.stderr
     assert figures["delay_5n_ns"] == pytest.approx(RISE_NS - 3 / (SLOPE_5N * 1e-6), abs=1.5)
-    assert figures["ramps_fired"] == 6
+    assert figures["ramps_fired"] == 5
 
 
 @pytest.mark.parametrize("offset", [4.25, -4.25])
@@ -292,7 +292,7 @@ def kit_run(folder, deck, header):
 def transient(tmp_path_factory, kit_header):
     figures = kit_run(tmp_path_factory.mktemp("transient"), (BENCHES / "comparator.sp").read_text(),
                       kit_header)
-    assert figures["ramps_fired"] == 6
+    assert figures["ramps_fired"] == 5
     return figures
 
 

@@ -29,9 +29,9 @@ def gates(cell, layer):
 
 @pytest.mark.parametrize("key, size, device", [
     ("p_input", (0.415, 0.25), "pfet_01v8"),
-    ("n_input", (0.355, 0.15), "nfet_01v8"),
+    ("n_input", (0.415, 0.15), "nfet_01v8"),
     ("p_limit", (0.415, 1.0, 2), "pfet_01v8"),
-    ("n_limit", (0.355, 1.0, 3), "nfet_01v8"),
+    ("n_limit", (0.415, 1.0, 3), "nfet_01v8"),
 ])
 def test_width_below_kit(key, size, device):
     with pytest.raises(LayoutError, match=f"{device} width {size[0]} um is below"):
@@ -39,7 +39,7 @@ def test_width_below_kit(key, size, device):
 
 
 @pytest.mark.parametrize("key, size", [
-    ("p_input", (0.42, 0.25)), ("n_input", (0.36, 0.15)), ("p_limit", (0.42, 1.0, 2)), ("n_limit", (0.36, 1.0, 3)),
+    ("p_input", (0.42, 0.25)), ("n_input", (0.42, 0.15)), ("p_limit", (0.42, 1.0, 2)), ("n_limit", (0.42, 1.0, 3)),
 ])
 def test_width_at_kit(key, size):
     draw(**{key: size})

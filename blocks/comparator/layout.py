@@ -142,7 +142,7 @@ def draw(name="comparator"):
 
     # rails: well taps at the bottom and the top, a substrate tap in the middle that the inner net of
     # the trigger crosses on metal1
-    left = two["bbox"][0] - SPACE - 160 - PAD
+    left = min(two["bbox"][0], mpt["bbox"][0]) - SPACE - 160 - PAD
     right = mirror["bbox"][2] + 300
     bottom = min(vs_y - VIA // 2 - VIA_EXTRA, pair["bbox"][1]) - SPACE - PAD
     top = max(two["bbox"][3], mirror["bbox"][3]) + SPACE

@@ -86,7 +86,8 @@ if first_fire > 0
   end
 end
 
-* the same burst with the ramp running through it, printed only
+* the same burst with the ramp running through it, printed only and not counted in
+* ramps_fired
 if first_fire > 0
   alterparam held = 0
   reset
@@ -99,7 +100,6 @@ if first_fire > 0
   if t_second > t_release
     if t_release > 0
       meas tran level find v(INT) at=t_second
-      let const.fired = const.fired + 1
       let const.level_ramp = level
     end
   end
