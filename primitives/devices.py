@@ -464,6 +464,18 @@ def pair_nets(pattern):
     return None
 
 
+def balanced_nets(pattern, unbalanced):
+    """diffusion nets of a pattern with as many A as B fingers on one shared source"""
+    counts = pattern.count("A"), pattern.count("B")
+    if counts[0] != counts[1]:
+        raise LayoutError(f"pattern {pattern!r} has {counts[0]} A and {counts[1]} B fingers, so {unbalanced}")
+    nets = pair_nets(pattern)
+    if nets is None:
+        raise LayoutError(f"pattern {pattern!r} puts a drain between an A and a B finger either way, "
+                          "so A and B cannot share one source")
+    return nets
+
+
 def matched_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0, y=0.0):
     """common-centroid differential pair on one strip, one finger per letter, A and B on one source
 
@@ -475,14 +487,7 @@ def matched_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.
     bbox: all but the well; well: the n-well of a pfet, None for an nfet
     """
     width, length = check_matched(device, width, length, dummies, pattern)
-    counts = pattern.count("A"), pattern.count("B")
-    if counts[0] != counts[1]:
-        raise LayoutError(f"pattern {pattern!r} has {counts[0]} A and {counts[1]} B fingers, "
-                          "so not common-centroid")
-    nets = pair_nets(pattern)
-    if nets is None:
-        raise LayoutError(f"pattern {pattern!r} puts a drain between an A and a B finger either way, "
-                          "so A and B cannot share one source")
+    nets = balanced_nets(pattern, "not common-centroid")
     x, y = to_nm(x), to_nm(y)
     start = len(cell.shapes)
 
@@ -511,13 +516,7 @@ def diode_pair(cell, device, width, length, pattern="ABBA", dummies=True, x=0.0,
     bbox: all but the well; well: the n-well of a pfet, None for an nfet
     """
     width, length = check_matched(device, width, length, dummies, pattern)
-    counts = pattern.count("A"), pattern.count("B")
-    if counts[0] != counts[1]:
-        raise LayoutError(f"pattern {pattern!r} has {counts[0]} A and {counts[1]} B fingers, so not 1:1")
-    nets = pair_nets(pattern)
-    if nets is None:
-        raise LayoutError(f"pattern {pattern!r} puts a drain between an A and a B finger either way, "
-                          "so A and B cannot share one source")
+    nets = balanced_nets(pattern, "not 1:1")
     x, y = to_nm(x), to_nm(y)
     start = len(cell.shapes)
     nets = [{"drain_a": "gate", "drain_b": "down"}.get(net, net) for net in nets]
