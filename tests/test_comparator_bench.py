@@ -322,8 +322,8 @@ def test_delay_by_tail_slew(transient, hand):
     # the trigger's own delay, x pulled down by N1L's limit against P1L and PF
     trigger = hand["c_x_ff"] * 1e-15 * VDD / 2 / (I_X_PULL_DOWN - I_X_PULL_UP)
 
-    # the pair sits at gm/Id near 17 /V, not the 30 /V of weak inversion, and out holds near 0.1 V
-    # at the crossing rather than at rest; the two errors partly cancel, leaving the hand 14 % short
+    # the pair sits at gm/Id near 17 /V, not the 30 /V of weak inversion, and out has left its rest
+    # level at the crossing; the two errors partly cancel, leaving the hand about 20 % short
     assert transient["delay_5n_ns"] == pytest.approx((to_trip + trigger) * 1e9, rel=0.35)
 
 

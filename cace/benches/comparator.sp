@@ -50,7 +50,7 @@ let i_5p = 1000
 let hysteresis = 1000
 let i_pd = 1000
 
-* rested decision at the 5 nA slope, crossing 18.85 us after PD falls
+* rested decision at the 5 nA slope, crossing 19 us after PD falls
 tran 1n 21u 0 1n
 let half = v(VDD)[0]/2
 let t_cross = -1

@@ -3,7 +3,7 @@
 usage: python3 variants.py [STEP ...] [--added 3] [--jobs 8]
 
 Each step is run at tt, ss and ff with plain ngspice and the kit's sky130.lib.spice, so its figures
-differ slightly from signoff's, which loads the continuous models. --added puts that many fF on out, x
+can differ from signoff's, which loads the continuous models. --added puts that many fF on out, x
 and dm, about what wiring adds.
 """
 import argparse

@@ -40,7 +40,7 @@ Bias pins draw no DC current. The cell holds no delay element and no ideal eleme
 
 ## Operation
 
-While INT lies above VREF, M2 carries most of the tail current, N2 sinks more than M1 delivers, and out rests within a few tens of millivolts of VSS. When INT falls through VREF, out rises at the rate that the pair's growing imbalance sets on its 3.5 fF, and stage 1 switches where N1I carries the 50 nA of P1L and PF (0.56 V on out at tt). Stage 1 pulls x down with up to 400 nA, stage 2 drives FIRE with up to 200 nA, and FIRE turns PF off, which lowers stage 1's threshold to the 25 nA of P1L. The hysteresis on out is therefore about n U_T ln 2, 25 mV by hand, and INT-referred it is below the 0.1 mV step of a DC sweep of INT, which found the same level up and down. The 1.3 to 1.6 mV printed as hysteresis_mv includes the 5 pA ramp's travel during the two delays. When INT returns above VREF, N2 pulls out back to VSS, stage 1 releases x with P1L's 25 nA, and FIRE falls.
+While INT lies above VREF, M2 carries most of the tail current, N2 sinks more than M1 delivers, and out rests within a few tens of millivolts of VSS. When INT falls through VREF, out rises at the rate that the pair's growing imbalance sets on its 4.5 fF (schematic), and stage 1 switches where N1I carries the 50 nA of P1L and PF (0.56 V on out at tt). Stage 1 pulls x down with up to 400 nA, stage 2 drives FIRE with up to 200 nA, and FIRE turns PF off, which lowers stage 1's threshold to the 25 nA of P1L. The hysteresis on out is therefore about n U_T ln 2, 25 mV by hand, and INT-referred it is below the 0.1 mV step of a DC sweep of INT, which found the same level up and down. The 1.3 to 1.6 mV printed as hysteresis_mv includes the 5 pA ramp's travel during the two delays. When INT returns above VREF, N2 pulls out back to VSS, stage 1 releases x with P1L's 25 nA, and FIRE falls.
 
 Stage 1's p input turns off when out is high (out reaches 1.3 to 1.6 V, within about 0.4 V of VDD), so the trigger draws no static current in either state, and its crowbar current flows only while out crosses stage 1's threshold. At the 5 pA slope that lasts microseconds but is held to P1L's 25 nA.
 
@@ -56,7 +56,7 @@ cace/benches/comparator.sp drives INT from an ideal source with ramps of the slo
 
 | case | stimulus | figures |
 |---|---|---|
-| rested | INT 50 mV above VREF, ramp at 5 nA crossing VREF 18.85 us after PD falls | delay_5n_ns, level_rest_mv |
+| rested | INT 50 mV above VREF, ramp at 5 nA crossing VREF 19 us after PD falls | delay_5n_ns, level_rest_mv |
 | burst | the same, then six packets of 27 mV at 30 ns spacing from 22 ns after FIRE rises, with the ramp held from the first packet to 30 ns after the last, then the 5 nA ramp down again | level_burst_mv, burst_shift_mv |
 | burst, ramp running | the same with the ramp running through the packets, printed only | burst_ramp_shift_mv |
 | 500 pA | ramp crossing at 20 us | delay_500p_ns |
@@ -103,12 +103,12 @@ tests/test_comparator_bench.py runs the testbenches on the schematic at tt and c
 | figure | testbench | independent | how |
 |---|---|---|---|
 | i_rest_na | 107.5 nA | 112.5 nA | tail 1:1 and bias branch 1:8 of the generator's 100 nA |
-| delay_5n_ns | 133.8 ns | 115.8 ns | out(t) = g_m s t^2 / (2 C_out) to stage 1's threshold (C_out 3.54 fF from an AC probe, threshold 0.564 V from a DC sweep, n = 1.3), plus x pulled down with 400 nA against 50 nA |
-| level_rest_mv | -44.60 mV | -44.60 mV | -s * delay_5n_ns |
-| i_pd_na | 3.145 pA | 3.144 pA | operating point with PD and HOLD high |
-| offset_mv | -1.15 mV | -0.83 mV | mean of INT at FIRE's rise and fall on the 5 pA ramp |
+| delay_5n_ns | 159.7 ns | 127.0 ns | out(t) = g_m s t^2 / (2 C_out) to stage 1's threshold (C_out 4.47 fF from an AC probe, threshold 0.564 V from a DC sweep, n = 1.3), 100.3 ns, plus x pulled down with 400 nA against 50 nA, 26.7 ns |
+| level_rest_mv | -53.23 mV | -53.23 mV | -s * delay_5n_ns |
+| i_pd_na | 3.757 pA | 3.754 pA | operating point with PD and HOLD high |
+| offset_mv | -1.55 mV | -1.25 mV | mean of INT at FIRE's rise and fall on the 5 pA ramp |
 
-These figures come from plain ngspice with sky130.lib.spice, so they differ slightly from signoff's, which loads the continuous models. The pair runs at a gm/Id of about 17 /V rather than in weak inversion, so the hand delay's g_m is high by about a factor of 2, and out already sits near 0.1 V at the crossing. The two errors partly cancel. Behavioural cells in tests/cases/comparator_planted.spice check that the testbenches read known delays, currents, offsets, hysteresis and decision-level shifts of either sign, and that a stuck FIRE, an undriven INT or a missing cell gives failing values.
+The figures come from plain ngspice with sky130.lib.spice at the drawn sizes, the same values that `signoff sim signoff/pixel.toml comparator --schematic --corner tt` prints. The pair runs at a gm/Id of about 17 /V rather than in weak inversion, so the hand g_m is high by about a factor of 2, while out has already left its rest level at the crossing. The two errors partly cancel, and the hand delay is 20 % short, inside the test's 35 %. Behavioural cells in tests/cases/comparator_planted.spice check that the testbenches read known delays, currents, offsets, hysteresis and decision-level shifts of either sign, and that a stuck FIRE, an undriven INT or a missing cell gives failing values.
 
 ## Sizing
 
