@@ -76,7 +76,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - A static branch from VBP for the trigger's NMOS limits drew 93 nA at 0.5/2 um.
      - low
      - The branch is sized to 25 nA or less and entered in the budget.
-     - The branch is one 0.42/1 um pfet from VBP, an eighth of the tail (12.5 nA by hand, 107.5 to 107.8 nA for tail and branch together on the extracted layout). Comparator row cmp_supply, 121 to 123 nA at the 5 pA slope on the extracted layout.
+     - The branch is one 0.42/1 um pfet from VBP, an eighth of the tail (12.5 nA by hand, 107.3 to 107.8 nA for tail and branch together on the extracted layout). Comparator row cmp_supply, 121 to 123 nA at the 5 pA slope on the extracted layout.
    * - 14
      - The clamp delay had no source, and as an RC of res_xhigh_po and MiM it needs about 500 um2 of MiM.
      - low
