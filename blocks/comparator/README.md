@@ -40,9 +40,9 @@ Bias pins draw no DC current. The cell holds no delay element and no ideal eleme
 
 ## Operation
 
-While INT lies above VREF, M2 carries most of the tail current, N2 sinks more than M1 delivers, and out rests within a few tens of millivolts of VSS. When INT falls through VREF, out rises at the rate that the pair's growing imbalance sets on its 4.5 fF (schematic), and stage 1 switches where N1I carries the 50 nA of P1L and PF (0.56 V on out at tt). Stage 1 pulls x down with up to 400 nA, stage 2 drives FIRE with up to 200 nA, and FIRE turns PF off, which lowers stage 1's threshold to the 25 nA of P1L. The hysteresis on out is therefore about n U_T ln 2, 25 mV by hand, and INT-referred it is below the 0.1 mV step of a DC sweep of INT, which found the same level up and down. The 1.3 to 1.6 mV printed as hysteresis_mv includes the 5 pA ramp's travel during the two delays. When INT returns above VREF, N2 pulls out back to VSS, stage 1 releases x with P1L's 25 nA, and FIRE falls.
+While INT lies above VREF, M2 carries most of the tail current, N2 sinks more than M1 delivers, and out rests within a few tens of millivolts of VSS. When INT falls through VREF, out rises at the rate that the pair's growing imbalance sets on its 4.5 fF (schematic), and stage 1 switches where N1I carries the 50 nA of P1L and PF (0.56 V on out at tt). Stage 1 pulls x down with up to 400 nA, stage 2 drives FIRE with up to 200 nA, and FIRE turns PF off, which lowers stage 1's threshold to the 25 nA of P1L. The hysteresis on out is therefore about n U_T ln 2, 25 mV by hand, and INT-referred it is that divided by the gain from INT to out. The 1.3 to 1.6 mV printed as hysteresis_mv is mostly the 5 pA ramp's travel during the two delays. When INT returns above VREF, N2 pulls out back to VSS, stage 1 releases x with P1L's 25 nA, and FIRE falls.
 
-Stage 1's p input turns off when out is high (out reaches 1.3 to 1.6 V, within about 0.4 V of VDD), so the trigger draws no static current in either state, and its crowbar current flows only while out crosses stage 1's threshold. At the 5 pA slope that lasts microseconds but is held to P1L's 25 nA.
+Stage 1's p input turns off when out is high, because out then rises to the tail node, less than a pfet threshold below VDD, so the trigger draws no static current in either state, and its crowbar current flows only while out crosses stage 1's threshold. At the 5 pA slope that lasts microseconds but is held to P1L's 25 nA.
 
 With PD high, MPT and MPB cut the tail and the bias branch, vbn falls to VSS and with it the n limits, MRH holds out at VSS, and x rests high. FIRE is then held low only by MFH, whose gate HOLD must be high whenever PD is high (the pixel's CLAMP). When PD falls, vbn charges from MB's 12.5 nA into the gates of MNB and the short n limits, and the decision 2 us later lies within 0.01 mV of the rested one.
 
@@ -63,7 +63,7 @@ cace/benches/comparator.sp drives INT from an ideal source with ramps of the slo
 | 5 pA | INT from 10 mV above VREF to 10 mV below and back | delay_5p_us, i_5p_na (mean over the 120 us), hysteresis_mv |
 | power-up | 5 us in power-down, then a 5 nA ramp crossing 2 us after PD falls | i_pd_na (mean over the last 2 us of power-down), level_power_mv, power_shift_mv |
 
-A decision counts from the start of its ramp, so a threshold above VREF gives a negative delay, not a missing decision. A missing decision leaves a failing value (delays of 100000 ns or 100 us, shifts of 100 mV, supply 1000 nA) and lowers ramps_fired. The burst reads the issue's stimulus as packets that drive INT, after which the ramp resumes. The pixel does the same at a burst's end, because its monostable keeps injecting until FIRE falls. cace/benches/comparator_dc.sp sweeps INT down in 0.1 mV steps and prints offset_mv, and an operating point 100 mV above VREF gives i_rest_na.
+A decision counts from the start of its ramp, so a threshold above VREF gives a negative delay, not a missing decision. A missing decision leaves a failing value (delays of 100000 ns or 100 us, shifts of 100 mV, supply 1000 nA) and lowers ramps_fired. In the burst case the packets drive INT and the ramp resumes after them, as at the end of a burst in the pixel, whose monostable keeps injecting until FIRE falls. cace/benches/comparator_dc.sp sweeps INT down in 0.1 mV steps and prints offset_mv, and an operating point 100 mV above VREF gives i_rest_na.
 
 The rows stand in signoff/comparator.inc.toml, which signoff/pixel.toml includes:
 
@@ -90,7 +90,7 @@ Extracted layout, from `signoff run signoff/pixel.toml` (tt, ss, ff) and `signof
 | ss, -40 C, 1.62 V | 207.0 ns | 477 ns | 8.51 us | 106.7 | 0.0010 | -69.0 | 0.774 | 0.000 | 1.25 | 5 |
 | ff, 85 C, 1.62 V | 182.1 ns | 422 ns | 3.14 us | 127.4 | 0.0855 | -60.7 | 0.330 | 0.002 | 1.64 | 5 |
 
-The crossings with the passives against the transistors (ss with low R and C, ff with high R and C) give the ss and ff figures to the last digit, because the cell holds no resistor or capacitor. Every row is met at every corner and crossing. The DC testbench gives an offset of -1.55, -1.75 and -0.75 mV and a rest current of 107.8, 107.5 and 107.3 nA at tt, ss and ff. Over 30 fixed-seed mismatch samples at tt on the extracted layout the offset has a sigma of 9.47 mV (3 sigma 28.9 mV, row cmp_offset met) and the rest current ranges from 80 to 166 nA (sigma 20.5 nA), because the tail and the generator's diode mismatch in moderate inversion.
+The crossings with the passives against the transistors (ss with low R and C, ff with high R and C) give the ss and ff figures to the last digit, because the cell holds no resistor or capacitor. Every row is met at every corner and crossing. The DC testbench gives an offset of -1.55, -1.75 and -0.75 mV and a rest current of 107.8, 107.5 and 107.3 nA at tt, ss and ff (`signoff sim signoff/pixel.toml comparator_dc --samples 0`). Over 30 fixed-seed mismatch samples at tt on the extracted layout (`signoff sim signoff/pixel.toml comparator_dc`) the offset has a sigma of 9.47 mV, 3 sigma 28.9 mV, which meets the stretch row cmp_offset in `signoff run signoff/pixel.toml`, and the rest current ranges from 80 to 166 nA (sigma 20.5 nA), because the tail and the generator's diode mismatch in moderate inversion.
 
 On the schematic (`signoff sim signoff/pixel.toml comparator --schematic`) the delay at 5 nA is 159.7, 171.6 and 143.8 ns at tt, ss and ff, so the extracted wiring adds about 40 ns.
 
