@@ -666,11 +666,13 @@ def test_mirror_bench_covers_grid():
     deck = (CASES / "mirrors.sp").read_text()
     grid = load("grid")
     instances = {line.split()[-1]: line.split()[0][1:] for line in deck.splitlines() if line.startswith("x")}
-    assert set(instances) == set(grid.PAIRS) | set(grid.MIRRORS)
-    for name, spec in grid.MIRRORS.items():
+    assert set(instances) == set(grid.PAIRS) | set(grid.MIRRORS) | set(grid.DIODES)
+    for name, spec in {**grid.MIRRORS, **grid.DIODES}.items():
         ratio = spec["pattern"].count("B") / spec["pattern"].count("A")
-        case = deck.split(f"let ratio = -i(v{instances[name]})/100n\n")[1].split("let ratio")[0]
+        sign = "" if spec["device"] == "pfet_01v8" else "-"
+        case = deck.split(f"let ratio = {sign}i(v{instances[name]})/100n\n")[1].split("let ratio")[0]
         assert f"let error = (ratio/{ratio:g} - 1)*100" in case
+        assert "echo \"mirror_ratio_err_pct = $&error\"" in case
     loop = next(line for line in deck.splitlines() if line.startswith("foreach cell"))
     assert loop.split()[2:] == [instances[name] for name in grid.PAIRS]
 

@@ -44,11 +44,26 @@ MIRRORS = {
                           "dummies": False},
 }
 
+# 1:1 mirrors drawn as diode pairs, DA the diode's drain and gate. On the ratio bench the comparator's
+# load, 0.84/1.0 um nfet ABBA with dummies, reads +8.2 % at tt, +6.1 % at ss and +11.1 % at ff from the
+# drain voltage step alone, past the 5 % row, so the nfet cells are drawn at L = 6 um (+2.2, +1.4 and
+# +3.3 %; four 0.42 um fingers a side, +2.7, +2.0 and +3.6 %). The pfet's diode sits near VDD/2 at
+# 100 nA, so 1.0/0.5 um holds (+0.9, +0.9 and +0.6 %). All on signoff's extracted layouts
+DIODES = {
+    "diode_nfet": {"device": "nfet_01v8", "width": 0.84, "length": 6.0, "pattern": "ABBA", "dummies": True,
+                   "nets": ("DA", "S", "DB", "S", "DA")},
+    "diode_pfet": {"device": "pfet_01v8", "width": 1.0, "length": 0.5, "pattern": "BAAB", "dummies": True,
+                   "nets": ("DB", "S", "DA", "S", "DB")},
+    "diode_nfet_ends": {"device": "nfet_01v8", "width": 0.42, "length": 6.0, "pattern": "AABBBBAA",
+                        "dummies": False, "nets": ("S", "DA", "S", "DB", "S", "DB", "S", "DA", "S")},
+}
+
 PORTS = {
     **{name: ("D", "G", "S", "B") for name in (*MOSFETS, *SIDE_TAPS)},
     **{name: ("PHI1", "PHI2", "VB1", "VB2", "INT", "VDD") for name in STRIPS},
     **{name: ("DA", "DB", "GA", "GB", "S", "B") for name in PAIRS},
     **{name: ("DA", "DB", "G", "S", "B") for name in MIRRORS},
+    **{name: ("DA", "DB", "S", "B") for name in DIODES},
 }
 
 # current-starved inverters: the comparator's first stage with three n limit fingers, and one

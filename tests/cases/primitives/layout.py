@@ -9,8 +9,8 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
-from primitives import matched_pair, mirror  # noqa: E402
-from grid import TRIGGERS  # noqa: E402
+from primitives import diode_pair, matched_pair, mirror  # noqa: E402
+from grid import DIODES, TRIGGERS  # noqa: E402
 from primitives import tap_row, trigger_inverter  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, via_nm  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
@@ -78,36 +78,47 @@ def draw_mosfet(name):
     return cell
 
 
-def tie_dummies(cell, ring, outer, gates):
-    """dummies on metal1: outer diffusions (pads in um) to the ring's sides, gates down to its bottom;
-    returns the ring's bottom side"""
+def tie_dummies(cell, ring, outer, gates, sideways=False):
+    """dummies on metal1: outer diffusions (pads in um) to the ring's sides, gates down to its bottom or
+    out to its sides; returns the ring's bottom side"""
     bottom, _, left, right = (nm(side) for side in ring["metal"])
     if outer:
         first, last = (nm(pad) for pad in outer)
         cell.paint_nm("metal1", left[2], first[1], first[0], first[3])
         cell.paint_nm("metal1", last[2], last[1], right[0], last[3])
-    for pad in gates:
+    for k, pad in enumerate(gates):
         pad = nm(pad)
-        cell.paint_nm("metal1", pad[0], bottom[3], pad[2], pad[1])
+        if not sideways:
+            cell.paint_nm("metal1", pad[0], bottom[3], pad[2], pad[1])
+        elif k == 0:
+            cell.paint_nm("metal1", left[2], pad[1], pad[0], pad[3])
+        else:
+            cell.paint_nm("metal1", pad[2], pad[1], right[0], pad[3])
     return bottom
 
 
 def draw_matched(name):
-    """a pair or a mirror in a tap ring, its dummies tied to the ring"""
-    spec = PAIRS.get(name) or MIRRORS[name]
+    """a pair, a mirror or a diode pair in a tap ring, its dummies tied to the ring"""
+    spec = PAIRS.get(name) or MIRRORS.get(name) or DIODES[name]
     cell = Cell(name)
     args = spec["device"], spec["width"], spec["length"], spec["pattern"], spec["dummies"]
     if name in PAIRS:
         fet = matched_pair(cell, *args)
-        boxes = {"GA": fet["gate_a"], "GB": fet["gate_b"]}
-    else:
+        boxes = {"GA": fet["gate_a"], "GB": fet["gate_b"], "DA": fet["drain_a"]}
+    elif name in MIRRORS:
         fet = mirror(cell, *args)
-        boxes = {"G": fet["gate"]}
-    boxes.update(DA=fet["drain_a"], DB=fet["drain_b"], S=fet["source"])
+        boxes = {"G": fet["gate"], "DA": fet["drain_a"]}
+    else:
+        fet = diode_pair(cell, *args)
+        boxes = {"DA": fet["diode"][0]}
+    boxes.update(DB=fet["drain_b"], S=fet["source"])
     kind = "p" if spec["device"] == "nfet_01v8" else "n"
     x0, y0, x1, y1 = nm(fet["bbox"])
     ring = guard_ring(cell, kind, to_um((x0 - CLEAR, y0 - CLEAR, x1 + CLEAR, y1 + CLEAR)))
-    bottom = tie_dummies(cell, ring, fet["outer"], fet["dummy_gates"])
+
+    # a diode pair with B at the ends has B's drain via1 0.115 um beside the drop from the left dummy's
+    # gate, so its dummy gates go out to the ring's sides
+    bottom = tie_dummies(cell, ring, fet["outer"], fet["dummy_gates"], sideways=name in DIODES)
     labels(cell, name, {**{net: nm(box) for net, box in boxes.items()}, "B": bottom})
     return cell
 
@@ -168,7 +179,7 @@ def draw(name):
         return draw_side_tap(name)
     if name in STRIPS:
         return draw_strip(name)
-    if name in PAIRS or name in MIRRORS:
+    if name in PAIRS or name in MIRRORS or name in DIODES:
         return draw_matched(name)
     if name in TRIGGERS:
         return draw_trigger(name)

@@ -175,6 +175,35 @@ XB7 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
 XB8 DB G S B sky130_fd_pr__nfet_01v8 L=6 W=0.5
 .ends
 
+.subckt diode_nfet DA DB S B
+XA1 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+XB1 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+XB2 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+XA2 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+XDL DA B B B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+XDR DA B B B sky130_fd_pr__nfet_01v8 L=6 W=0.84
+.ends
+
+.subckt diode_pfet DA DB S B
+XB1 DB DA S B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XA1 DA DA S B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XA2 DA DA S B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XB2 DB DA S B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XDL DB B B B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+XDR DB B B B sky130_fd_pr__pfet_01v8 L=0.5 W=1
+.ends
+
+.subckt diode_nfet_ends DA DB S B
+XA1 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XA2 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XB1 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XB2 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XB3 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XB4 DB DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XA3 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+XA4 DA DA S B sky130_fd_pr__nfet_01v8 L=6 W=0.42
+.ends
+
 .subckt trigger_feedback IN OUT VBP VBN FB VDD VSS
 XPL1 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42
 XPL2 p VBP VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42

@@ -5,7 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
-from grid import TRIGGERS  # noqa: E402
+from grid import DIODES, TRIGGERS  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -54,6 +54,10 @@ def mirror_lines(spec):
     return fingers(spec, ["G"] * 2 * len(spec["pattern"]), mirror_nets(spec["pattern"]))
 
 
+def diode_lines(spec):
+    return fingers(spec, ["DA"] * len(spec["pattern"]), spec["nets"])
+
+
 def trigger_lines(spec):
     pfet, nfet = "pfet_01v8", "nfet_01v8"
     (pw, pl, pm), (nw, nl, nm) = spec["p_limit"], spec["n_limit"]
@@ -80,6 +84,8 @@ def text():
             lines += pair_lines(PAIRS[name])
         elif name in MIRRORS:
             lines += mirror_lines(MIRRORS[name])
+        elif name in DIODES:
+            lines += diode_lines(DIODES[name])
         elif name in TRIGGERS:
             lines += trigger_lines(TRIGGERS[name])
         else:
