@@ -90,7 +90,7 @@ Extracted layout, from `signoff run signoff/pixel.toml` (tt, ss, ff) and `signof
 | ss, -40 C, 1.62 V | 207.0 ns | 477 ns | 8.51 us | 106.7 | 0.0010 | -69.0 | 0.774 | 0.000 | 1.25 | 5 |
 | ff, 85 C, 1.62 V | 182.1 ns | 422 ns | 3.14 us | 127.4 | 0.0855 | -60.7 | 0.330 | 0.002 | 1.64 | 5 |
 
-The crossings with the passives against the transistors (ss with low R and C, ff with high R and C) give the ss and ff figures to the last digit, because the cell holds no resistor or capacitor. Every row is met at every corner and crossing. The DC testbench gives an offset of -1.55, -1.75 and -0.75 mV and a rest current of 107.8, 107.5 and 107.3 nA at tt, ss and ff (`signoff sim signoff/pixel.toml comparator_dc --samples 0`). Over 30 fixed-seed mismatch samples at tt on the extracted layout (`signoff sim signoff/pixel.toml comparator_dc`) the offset has a sigma of 9.47 mV, 3 sigma 28.9 mV, which meets the stretch row cmp_offset in `signoff run signoff/pixel.toml`, and the rest current ranges from 80 to 166 nA (sigma 20.5 nA), because the tail and the generator's diode mismatch in moderate inversion.
+The crossings with the passives against the transistors (ss with low R and C, ff with high R and C) give the ss and ff figures to the last digit, because the cell holds no resistor or capacitor. Every row is met at every corner and crossing. The DC testbench gives an offset of -1.55, -1.75 and -0.75 mV and a rest current of 107.8, 107.5 and 107.3 nA at tt, ss and ff (`signoff sim signoff/pixel.toml comparator_dc --samples 0`). At the trip point out sits near dm, so the 1:1 load's error from unequal drain voltages stays out of the offset. Over 30 fixed-seed mismatch samples at tt on the extracted layout (`signoff sim signoff/pixel.toml comparator_dc`) the offset has a sigma of 9.47 mV, 3 sigma 28.9 mV, which meets the stretch row cmp_offset in `signoff run signoff/pixel.toml`, and the rest current ranges from 80 to 166 nA (sigma 20.5 nA), because the tail and the generator's diode mismatch in moderate inversion.
 
 On the schematic (`signoff sim signoff/pixel.toml comparator --schematic`) the delay at 5 nA is 159.7, 171.6 and 143.8 ns at tt, ss and ff, so the extracted wiring adds about 40 ns.
 
