@@ -1,5 +1,5 @@
 from .devices import diode_pair, guard_ring, injector_strip, matched_pair, mirror, mosfet, via
-from .magic import Cell, LayoutError, write_gds
+from .magic import Cell, LayoutError, layout_main, write_gds
 from .rules import LAYERS, MIN_WIDTH, RULES
 from .place import drawn, place
 from .trigger import trigger_inverter

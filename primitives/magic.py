@@ -1,7 +1,9 @@
+import argparse
 import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 from .rules import GRID, LAYERS
@@ -118,3 +120,15 @@ def write_gds(cell, build, work):
     if run.returncode or not gds.exists():
         raise LayoutError(f"magic did not write {gds}, see {log}")
     return gds
+
+
+def layout_main(draw, root):
+    """command line of a block's layout script: --out names the build folder"""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, default=root / "build")
+    out = parser.parse_args().out.resolve()
+    try:
+        cell = draw()
+        print(write_gds(cell, out, out / cell.name))
+    except LayoutError as error:
+        sys.exit(f"{Path(sys.argv[0]).resolve().parent.name}: {error}")

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from primitives import Cell, LayoutError, diode_pair, guard_ring, injector_strip, matched_pair, mirror, mosfet
-from primitives import via
+from primitives import layout_main, via
 from primitives.devices import gate_head, head_width, well, wired_strip
 
 
@@ -680,3 +680,12 @@ def test_mirror_bench_covers_grid():
 def test_unknown_test_cell():
     with pytest.raises(LayoutError, match="no test cell 'nokit'"):
         load("layout").draw("nokit")
+
+
+def test_layout_main_exits_on_layout_error(monkeypatch, tmp_path):
+    def broken():
+        raise LayoutError("no room for the tail")
+
+    monkeypatch.setattr(sys, "argv", [str(tmp_path / "comparator" / "layout.py"), "--out", str(tmp_path)])
+    with pytest.raises(SystemExit, match="comparator: no room for the tail"):
+        layout_main(broken, tmp_path)

@@ -1,4 +1,3 @@
-import argparse
 import sys
 from pathlib import Path
 
@@ -6,7 +5,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from primitives import Cell, LayoutError, diode_pair, drawn, matched_pair, mosfet, place  # noqa: E402
-from primitives import tap_row, trigger_inverter, write_gds  # noqa: E402
+from primitives import layout_main, tap_row, trigger_inverter  # noqa: E402
 from primitives.devices import CUT, END, PAD, SHARED, VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
@@ -293,18 +292,5 @@ def draw(name="comparator"):
     return lay.cell
 
 
-def build(out):
-    return write_gds(draw(), out, out / "comparator")
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build")
-    try:
-        print(build(parser.parse_args().out.resolve()))
-    except LayoutError as error:
-        sys.exit(f"comparator: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    layout_main(draw, ROOT)

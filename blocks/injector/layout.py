@@ -1,11 +1,10 @@
-import argparse
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import RULES, Cell, LayoutError, guard_ring, injector_strip, write_gds  # noqa: E402
+from primitives import RULES, Cell, guard_ring, injector_strip, layout_main  # noqa: E402
 
 SIZES = {"W1": 0.42, "W2": 0.42, "W3": 0.42, "L": 0.5}
 
@@ -29,18 +28,5 @@ def draw(name="injector", widths=None, length=None):
     return cell
 
 
-def build(out):
-    return write_gds(draw(), out, out / "injector")
-
-
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--out", type=Path, default=ROOT / "build")
-    try:
-        print(build(parser.parse_args().out.resolve()))
-    except LayoutError as error:
-        sys.exit(f"injector: {error}")
-
-
 if __name__ == "__main__":
-    main()
+    layout_main(draw, ROOT)
