@@ -10,7 +10,7 @@ endif
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := injector comparator
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/monostable.spice
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := signoff/pixel.toml signoff/primitives.toml
 
