@@ -44,7 +44,7 @@ let half = v(VDD)[0]/2
 let electron = 1.602176634e-19
 
 * INT 0.5 ns before each transfer starts: the first two isolated cycles give the isolated packet,
-* the second to fourth cycles of the burst the retriggered one
+* the second and third cycles of the burst, both retriggered, the retriggered one
 let level = vector(6)
 let found = 0
 let k = 0
@@ -63,7 +63,7 @@ end
 let const.cycles = found
 if found = 6
   let const.q_isolated = c_int*(level[1] - level[0])/electron
-  let const.q_retriggered = c_int*(level[4] - level[2])/(2*electron)
+  let const.q_retriggered = c_int*(level[5] - level[3])/(2*electron)
 end
 
 setplot const

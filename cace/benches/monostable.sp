@@ -42,6 +42,8 @@ let order = 0
 let edge_errors = 100
 let pd_cycles = 100
 let r_kohm = 0
+let cycle_charge = 1000
+let i_rest = 1000
 let c_ff = 0
 
 op
@@ -102,7 +104,15 @@ if fourth > third
   end
 end
 
-* cycle starts: one in each 10 ns pulse, none after its fall or with PD high
+* supply: charge of the isolated cycle at 100 ns above the rest current, which is taken over
+* 40 ns before the pulse at 300 ns
+meas tran rest avg i(vsupply) from=255n to=295n
+meas tran drawn integ i(vsupply) from=95n to=195n
+let const.i_rest = -rest*1e9
+let const.cycle_charge = -(drawn - rest*100n)*1e15
+
+* cycle starts: one in each 10 ns pulse, none after its fall or with PD high; a cell that never
+* started a cycle keeps the failing pd_cycles
 let const.edge_errors = 0
 let const.pd_cycles = 0
 compose pulse_starts values 100n 300n
@@ -133,6 +143,9 @@ end
 if blocked > 0
   let const.pd_cycles = 1
 end
+if order = 0
+  let const.pd_cycles = 100
+end
 
 * figures
 setplot const
@@ -151,6 +164,8 @@ echo "delay_ns = $&delay"
 echo "phase_order = $&order"
 echo "edge_errors = $&edge_errors"
 echo "pd_cycles = $&pd_cycles"
+echo "cycle_charge_fc = $&cycle_charge"
+echo "i_rest_na = $&i_rest"
 echo "r_kohm = $&r_kohm"
 echo "c_ff = $&c_ff"
 .endc
