@@ -211,8 +211,6 @@ def test_never_starting_cell_prints_failing_values(never_started):
         assert not meets(figure, never_started[figure]), figure
 
 
-@pytest.mark.xfail(strict=True, reason="monostable.sp sets pd_cycles to 0 before it looks for a start "
-                   "with PD high, so a cell that never starts meets mono_pd_rest")
 def test_never_starting_cell_fails_power_down_row(never_started):
     assert not meets("pd_cycles", never_started["pd_cycles"])
 
@@ -267,8 +265,6 @@ def test_planted_packet(tmp_path):
     assert figures["transfers"] == 6
 
 
-@pytest.mark.xfail(strict=True, reason="mono_injector.sp takes its retriggered packet from the first "
-                   "two cycles of the burst, and the first starts from rest, so a difference reads halved")
 @pytest.mark.parametrize("difference_pct", [0.52, -0.48], ids=["past", "inside"])
 def test_retriggered_packet_difference(tmp_path, difference_pct):
     extension = TRANSFER * difference_pct / 100
