@@ -77,6 +77,21 @@ TRIGGERS = {
 PORTS.update({name: ("IN", "OUT", "VBP", "VBN", *(("FB",) if spec["feedback"] else ()), "VDD", "VSS")
               for name, spec in TRIGGERS.items()})
 
+# res_xhigh_po serpentines, straight, bent as the monostable's and with an even leg count, each in a
+# substrate tap ring; cap_mim_m3_1 arrays of the monostable's unit
+RESISTORS = {
+    "res_straight": {"width": 0.35, "length": 10.0, "legs": 1},
+    "res_bent": {"width": 0.35, "length": 36.0, "legs": 3},
+    "res_even": {"width": 0.69, "length": 20.0, "legs": 4},
+}
+MIMS = {
+    "mim_unit": {"width": 3.5, "length": 3.5, "columns": 1, "rows": 1},
+    "mim_2x1": {"width": 3.5, "length": 3.5, "columns": 2, "rows": 1},
+    "mim_2x2": {"width": 3.5, "length": 3.5, "columns": 2, "rows": 2},
+}
+PORTS.update({name: ("R0", "R1", "VSS") for name in RESISTORS})
+PORTS.update({name: ("TOP", "BOT") for name in MIMS})
+
 CELLS = tuple(PORTS)
 
 

@@ -10,8 +10,8 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
 from primitives import diode_pair, matched_pair, mirror  # noqa: E402
-from grid import DIODES, TRIGGERS  # noqa: E402
-from primitives import tap_row, trigger_inverter  # noqa: E402
+from grid import DIODES, MIMS, RESISTORS, TRIGGERS  # noqa: E402
+from primitives import mim_array, tap_row, trigger_inverter, xhigh_resistor  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, via_nm  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 from blocks.injector.layout import draw as draw_injector  # noqa: E402
@@ -167,6 +167,27 @@ def draw_trigger(name):
     return cell
 
 
+def draw_resistor(name):
+    """a serpentine in a substrate tap ring that keeps poly.9 from its heads and legs"""
+    spec = RESISTORS[name]
+    cell = Cell(name)
+    resistor = xhigh_resistor(cell, spec["width"], spec["length"], spec["legs"])
+    x0, y0, x1, y1 = nm(resistor["bbox"])
+    clear = to_nm(RULES["poly.9"])
+    ring = guard_ring(cell, "p", to_um((x0 - clear, y0 - clear, x1 + clear, y1 + clear)))
+    labels(cell, name, {"R0": nm(resistor["ends"][0]), "R1": nm(resistor["ends"][1]), "VSS": nm(ring["metal"][0])})
+    return cell
+
+
+def draw_mim(name):
+    spec = MIMS[name]
+    cell = Cell(name)
+    array = mim_array(cell, spec["width"], spec["length"], spec["columns"], spec["rows"])
+    cell.label("TOP", "metal2", array["top"], port=True)
+    cell.label("BOT", "metal2", array["bottom"], port=True)
+    return cell
+
+
 def labels(cell, name, boxes):
     for port in PORTS[name]:
         cell.label(port, "metal1", to_um(boxes[port]), port=True)
@@ -183,6 +204,10 @@ def draw(name):
         return draw_matched(name)
     if name in TRIGGERS:
         return draw_trigger(name)
+    if name in RESISTORS:
+        return draw_resistor(name)
+    if name in MIMS:
+        return draw_mim(name)
     raise LayoutError(f"no test cell {name!r}")
 
 

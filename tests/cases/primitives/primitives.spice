@@ -229,3 +229,27 @@ XNL2 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 XNL3 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 XNL4 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 .ends
+
+.subckt res_straight R0 R1 VSS
+XR1 R0 R1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=10
+.ends
+
+.subckt res_bent R0 R1 VSS
+XR1 R0 R1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=36
+.ends
+
+.subckt res_even R0 R1 VSS
+XR1 R0 R1 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=20
+.ends
+
+.subckt mim_unit TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 m=1
+.ends
+
+.subckt mim_2x1 TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 m=2
+.ends
+
+.subckt mim_2x2 TOP BOT
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 m=4
+.ends

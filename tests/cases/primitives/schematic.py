@@ -5,7 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
-from grid import DIODES, TRIGGERS  # noqa: E402
+from grid import DIODES, MIMS, RESISTORS, TRIGGERS  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -72,6 +72,15 @@ def trigger_lines(spec):
     return lines
 
 
+def resistor_lines(spec):
+    return [f"XR1 R0 R1 VSS {MODEL.format('res_xhigh_po')} W={spec['width']:g} L={spec['length']:g}"]
+
+
+def mim_lines(spec):
+    units = spec["columns"] * spec["rows"]
+    return [f"XC1 TOP BOT {MODEL.format('cap_mim_m3_1')} W={spec['width']:g} L={spec['length']:g} m={units}"]
+
+
 def text():
     lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
     for name, ports in PORTS.items():
@@ -88,6 +97,10 @@ def text():
             lines += diode_lines(DIODES[name])
         elif name in TRIGGERS:
             lines += trigger_lines(TRIGGERS[name])
+        elif name in RESISTORS:
+            lines += resistor_lines(RESISTORS[name])
+        elif name in MIMS:
+            lines += mim_lines(MIMS[name])
         else:
             raise ValueError(f"no schematic for test cell {name}")
         lines += [".ends", ""]
