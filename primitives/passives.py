@@ -5,8 +5,9 @@ from .rules import MIM_MIN_SIDE, XHIGH_WIDTHS
 # Magic extracts l of a res_xhigh_po 0.16 um longer than the uhrpoly drawn between its heads
 EXTRA_LENGTH = 160
 HEAD = rule("licon.1c") + 2 * rule("li.5")
-# Magic grows urpm 0.2 um around the body before widening it to urpm.1a; legs closer than 0.4 um
-# merge first, and a lone head then meets the body in a neck narrower than urpm.1a
+# Magic grows urpm 0.2 um around the body and only then widens it to urpm.1a. Legs less than 0.4 um
+# apart merge before the widening, and a lone head then meets the body in a neck narrower than
+# urpm.1a, so the legs keep the spacing of the kit's own serpentine.
 GAP = 480
 
 SPACE = rule("capm.2a")
@@ -18,8 +19,9 @@ VIA3 = rule("via3.1") + 2 * rule("via3.4")
 VIA3_METAL3 = rule("via3.5") - rule("via3.4")
 VIA3_METAL4 = rule("met4.3") - rule("via3.4")
 
-# Magic flags metal4 within met4.5a of wide metal4 that comes nearer than met4.5a to such metal
-# from another column, so the columns keep three times met4.5a apart
+# Magic's met4.5a check cuts the metal4 within 0.4 um of each wide column into a piece of its own,
+# and two such pieces on the bar between columns must stay 0.4 um apart, so the columns keep three
+# times met4.5a apart.
 CONTACT_INSET = max(rule("capm.4") - rule("via3.4"), (3 * rule("met4.5a") - SPACE) // 2 + VIA3_METAL4)
 
 

@@ -29,7 +29,6 @@ RULES = {
     "via2.1a": 0.2,
     "via2.4": 0.04,
     "via2.4a": 0.085,
-    "met3.3d": 0.4,
     "met3.4": 0.065,
     "via3.1": 0.2,
     "via3.4": 0.06,
@@ -48,7 +47,7 @@ MIN_WIDTH = {
     "pfet_01v8": 0.42,
 }
 
-# res_xhigh_po widths that the kit models; the MiM side is the kit's smallest unit
+# res_xhigh_po widths that the kit models, and the smallest MiM side that the kit's Magic generator draws
 XHIGH_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
 MIM_MIN_SIDE = 2.0
 
