@@ -2,6 +2,7 @@ import pytest
 
 from primitives import Cell, LayoutError, mim_array, xhigh_resistor
 from primitives.passives import extracted_length, leg_heights
+from test_primitives import connect
 
 
 def boxes(cell, layer):
@@ -234,32 +235,14 @@ def test_nothing_below_metal2():
     assert len(boxes(cell, "via2")) == 2
 
 
+# mimcap sits on metal3 without touching it, so only mimcc joins it to anything
+PASSIVE_CONDUCTORS = {"metal2", "metal3", "metal4", "mimcap"}
 PASSIVE_CUTS = {"via2": {"metal2", "metal3"}, "via3": {"metal3", "metal4"}, "mimcc": {"mimcap", "metal4"}}
 
 
 def nets(cell):
-    """net of each shape: boxes on one layer that overlap or share an edge are joined, and a cut joins
-    the layers that it overlaps; mimcap sits on metal3 without touching it"""
-    shapes = cell.shapes
-    parent = list(range(len(shapes)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-
-    for i, a in enumerate(shapes):
-        for j in range(i):
-            b = shapes[j]
-            dx = min(a[3], b[3]) - max(a[1], b[1])
-            dy = min(a[4], b[4]) - max(a[2], b[2])
-            if a[0] == b[0]:
-                joined = dx >= 0 and dy >= 0 and max(dx, dy) > 0
-            else:
-                joined = dx > 0 and dy > 0 and (b[0] in PASSIVE_CUTS.get(a[0], ()) or a[0] in PASSIVE_CUTS.get(b[0], ()))
-            if joined:
-                parent[find(i)] = find(j)
+    shapes, find = connect(cell, PASSIVE_CONDUCTORS, PASSIVE_CUTS)
+    assert len(shapes) == len(cell.shapes)
     return [find(i) for i in range(len(shapes))]
 
 

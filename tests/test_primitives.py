@@ -305,10 +305,10 @@ CUTS = {"pc": {"poly", "li"}, "mcon": {"li", "metal1"}, "via1": {"metal1", "meta
         "ndc": {"li"}, "pdc": {"li"}}
 
 
-def connect(cell):
+def connect(cell, conductors=CONDUCTORS, cuts=CUTS):
     """net number of each shape: boxes on one conductor that overlap or share an edge are joined, and a
     cut joins the conductors that it overlaps"""
-    shapes = [s for s in cell.shapes if s[0] in CONDUCTORS or s[0] in CUTS]
+    shapes = [s for s in cell.shapes if s[0] in conductors or s[0] in cuts]
     parent = list(range(len(shapes)))
 
     def find(i):
@@ -322,10 +322,10 @@ def connect(cell):
             b = shapes[j]
             dx = min(a[3], b[3]) - max(a[1], b[1])
             dy = min(a[4], b[4]) - max(a[2], b[2])
-            if a[0] == b[0] and a[0] in CONDUCTORS:
+            if a[0] == b[0] and a[0] in conductors:
                 joined = dx >= 0 and dy >= 0 and max(dx, dy) > 0
             else:
-                joined = dx > 0 and dy > 0 and (b[0] in CUTS.get(a[0], ()) or a[0] in CUTS.get(b[0], ()))
+                joined = dx > 0 and dy > 0 and (b[0] in cuts.get(a[0], ()) or a[0] in cuts.get(b[0], ()))
             if joined:
                 parent[find(i)] = find(j)
     return shapes, find
