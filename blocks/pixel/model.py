@@ -24,6 +24,12 @@ NI_CM3 = 1.45e10
 KELVIN = 273.15
 
 MODEL_NAME = "sky130_fd_pr__pfet_01v8"
+NFET = "sky130_fd_pr__nfet_01v8"
+RESISTOR = "sky130_fd_pr__res_xhigh_po"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+POLY_CAP = "sky130_fd_pr__model__parasitic__cap_p2ps"
+SUBCKTS = (MODEL_NAME, NFET, RESISTOR, MIM, POLY_CAP)
+RC_SETTINGS = ("nom", "high", "low")
 SYMBOL = "sky130_fd_pr/pfet_01v8.sym"
 DEVICES = ("T1", "T2", "T3")
 GATE_NETS = {"T1": "VB1", "T2": "VB2", "T3": "PHI2"}
@@ -295,30 +301,44 @@ class Kit:
     library: Path
     corner: str
     globals: Scope
-    instance: dict
-    model_line: dict
-    bins: list
+    subckts: dict
+    devices: dict = field(default_factory=dict)
+
+    def subckt(self, name):
+        if name not in self.subckts:
+            raise ModelError(f"{self.library}: no .subckt {name} in the files of corner {self.corner}")
+        return self.subckts[name]
+
+    def device(self, name=MODEL_NAME):
+        """Instance parameters, device line and binned cards of a MOSFET subcircuit."""
+        if name not in self.devices:
+            self.devices[name] = _parse_subckt(self.subckt(name), self.library, name)
+        return self.devices[name]
 
 
-def read_kit(corner, pdk_root=None, kit=None):
-    """Global parameters and the binned pfet_01v8 cards of one corner.
+def read_kit(corner, pdk_root=None, kit=None, resistors="nom", capacitors="nom"):
+    """Global parameters and the subcircuits of one corner.
 
     The combined library's .lib section is read with the files it includes
     directly. Includes nested deeper hold only legacy devices and are not
-    followed."""
+    followed. The resistor and capacitor settings replace the section's
+    parameters_res_nom and parameters_cap_nom files."""
     if corner not in CORNERS:
         raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    for name, setting in (("resistor", resistors), ("capacitor", capacitors)):
+        if setting not in RC_SETTINGS:
+            raise ModelError(f"{name} setting {setting!r} is not one of {', '.join(RC_SETTINGS)}")
     root = pdk_root or os.environ.get("PDK_ROOT")
     if not root:
         raise ModelError("PDK_ROOT is not set and no kit path was given")
     kit = kit or os.environ.get("PDK")
     if not kit:
         raise ModelError("PDK is not set and no kit name was given")
-    return _read_kit(corner, str(root), kit)
+    return _read_kit(corner, str(root), kit, resistors, capacitors)
 
 
-@lru_cache(maxsize=8)
-def _read_kit(corner, root, kit):
+@lru_cache(maxsize=16)
+def _read_kit(corner, root, kit, resistors="nom", capacitors="nom"):
     library = Path(root) / kit / "libs.tech" / "combined" / "sky130.lib.spice"
     if not library.is_file():
         raise ModelError(f"no model library at {library}")
@@ -329,47 +349,54 @@ def _read_kit(corner, root, kit):
         raise ModelError(f"{library}: no .lib {corner} section")
 
     raw = {}
-    subckt = None
+    subckts = {}
+    settings = {"res": resistors, "cap": capacitors}
+    replaced = set()
     for line in _logical_lines(section.group(1)):
         keyword = line.split()[0].lower()
         if keyword == ".param":
             raw.update(_assignments(line[6:]))
         elif keyword == ".include":
             path = library.parent / line.split(None, 1)[1].strip().strip("'\"")
+            setting = re.fullmatch(r"parameters_(res|cap)_\w+\.spice", path.name)
+            if setting:
+                replaced.add(setting.group(1))
+                path = path.with_name(f"parameters_{setting.group(1)}_{settings[setting.group(1)]}.spice")
             if not path.is_file():
                 raise ModelError(f"{library}: included model file {path} is missing")
-            found = _read_model_file(path, raw)
-            subckt = subckt or found
-    if subckt is None:
-        raise ModelError(f"{library}: no .subckt {MODEL_NAME} in the files of corner {corner}")
+            for name, lines in _read_model_file(path, raw).items():
+                subckts.setdefault(name, lines)
+    for kind, setting in settings.items():
+        if setting != "nom" and kind not in replaced:
+            raise ModelError(f"{library}: corner {corner} includes no parameters_{kind} file to set {setting}")
 
     scope = Scope(raw, where=f"{library.name} corner {corner}")
-    instance, model_line, bins = _parse_subckt(subckt, library)
-    return Kit(library, corner, scope, instance, model_line, bins)
+    return Kit(library, corner, scope, subckts)
 
 
 def _read_model_file(path, raw):
     depth = 0
-    subckt = None
+    subckts = {}
     lines = _logical_lines(path.read_text(errors="replace"))
     for index, line in enumerate(lines):
         keyword = line.split()[0].lower()
         if keyword == ".subckt":
             depth += 1
-            if line.split()[1].lower() == MODEL_NAME:
+            name = line.split()[1].lower() if len(line.split()) > 1 else ""
+            if name in SUBCKTS and name not in subckts:
                 end = next((j for j in range(index + 1, len(lines))
                             if lines[j].lower().startswith(".ends")), None)
                 if end is None:
-                    raise ModelError(f"{path}: .subckt {MODEL_NAME} has no .ends")
-                subckt = lines[index:end]
+                    raise ModelError(f"{path}: .subckt {name} has no .ends")
+                subckts[name] = lines[index:end]
         elif keyword == ".ends":
             depth -= 1
         elif keyword == ".param" and depth == 0:
             raw.update(_assignments(line[6:]))
-    return subckt
+    return subckts
 
 
-def _parse_subckt(lines, library):
+def _parse_subckt(lines, library, name):
     instance = {"mult": "1"}
     model_line = None
     bins = []
@@ -383,11 +410,11 @@ def _parse_subckt(lines, library):
         elif keyword == ".model":
             bins.append((words[1].lower(), _assignments(" ".join(words[3:]))))
     if model_line is None:
-        raise ModelError(f"{library}: no device line in {MODEL_NAME}")
+        raise ModelError(f"{library}: no device line in {name}")
     base = model_line["model"] + "."
-    bins = [(name, card) for name, card in bins if name.startswith(base)]
+    bins = [(card, values) for card, values in bins if card.startswith(base)]
     if not bins:
-        raise ModelError(f"{library}: no {model_line['model']} cards in {MODEL_NAME}")
+        raise ModelError(f"{library}: no {model_line['model']} cards in {name}")
     return instance, model_line, bins
 
 
@@ -423,18 +450,19 @@ class Constants:
     permod: int
 
 
-def device_constants(kit, width_um, length_um, temperature):
-    """Binned constants of pfet_01v8 at a drawn size (um) and temperature (K)."""
+def device_constants(kit, width_um, length_um, temperature, device=MODEL_NAME):
+    """Binned constants of a MOSFET (pfet_01v8 unless named) at a drawn size (um) and temperature (K)."""
+    instance, model_line, bins = kit.device(device)
     width, length = width_um * 1e-6, length_um * 1e-6
     chosen = None
-    for name, card in kit.bins:
+    for name, card in bins:
         scope = Scope(card, kit.globals, where=f"{kit.library.name} {name}")
         if (_in_bin(length, scope.value("lmin"), scope.value("lmax"))
                 and _in_bin(width, scope.value("wmin"), scope.value("wmax"))):
             # ngspice 45 takes the last listed bin on a shared edge (pshort_model.46 at L = 0.5 um)
             chosen = (name, scope)
     if chosen is None:
-        raise ModelError(f"no {MODEL_NAME} bin holds W = {width_um} um, L = {length_um} um "
+        raise ModelError(f"no {device} bin holds W = {width_um} um, L = {length_um} um "
                          f"(the smallest width binned is 0.42 um)")
     name, card = chosen
 
@@ -458,9 +486,9 @@ def device_constants(kit, width_um, length_um, temperature):
         return (get(key) + optional("l" + key) / (leff * scale) + optional("w" + key) / (weff * scale)
                 + optional("p" + key) / (leff * weff * scale * scale))
 
-    scope = Scope(dict(kit.instance), kit.globals, where=f"{MODEL_NAME} parameters")
+    scope = Scope(dict(instance), kit.globals, where=f"{device} parameters")
     scope.raw.update({"l": repr(length_um), "w": repr(width_um), "nf": "1", "mult": "1"})
-    delvto = scope.evaluate(kit.model_line["delvto"], "delvto") if "delvto" in kit.model_line else 0.0
+    delvto = scope.evaluate(model_line["delvto"], "delvto") if "delvto" in model_line else 0.0
 
     tnom = get("tnom") + KELVIN
     ut_nom = K_B * tnom / Q_E
