@@ -96,11 +96,13 @@ def _on_segment(point, start, end):
     return inside and abs((x2 - x1) * (y - y1) - (y2 - y1) * (x - x1)) < 1e-6
 
 
-def read_schematic(path=SCHEMATIC):
-    """Sizes and diffusion nets of T1, T2 and T3 from the xschem schematic."""
+def _schematic(path, what, keep):
+    """Placements that keep(symbol, attributes) takes, each with the net of every pin.
+
+    keep returns the symbol's pin offsets, or None to pass the placement by."""
     path = Path(path)
     if not path.is_file():
-        raise ModelError(f"injector schematic not found: {path}")
+        raise ModelError(f"{what} schematic not found: {path}")
     text = path.read_text()
 
     parent = {}
@@ -140,19 +142,18 @@ def read_schematic(path=SCHEMATIC):
         attributes = _attributes(body)
         if symbol.endswith(LABEL_SYMBOLS) and "lab" in attributes:
             labels.append(((round(x, 3), round(y, 3)), attributes["lab"]))
-        elif symbol.endswith(SYMBOL) and attributes.get("name") in DEVICES:
-            name = attributes["name"]
-            if name in raw:
-                raise ModelError(f"{path}: {name} is placed twice")
-            raw[name] = (x, y, rotation, flip, attributes)
-
-    missing = [name for name in DEVICES if name not in raw]
-    if missing:
-        raise ModelError(f"{path}: no pfet_01v8 named {', '.join(missing)}")
+            continue
+        offsets = keep(symbol, attributes)
+        if offsets is None:
+            continue
+        name = attributes.get("name")
+        if name in raw:
+            raise ModelError(f"{path}: {name} is placed twice")
+        raw[name] = (symbol, attributes,
+                     {pin: _place(x, y, rotation, flip, offset) for pin, offset in offsets.items()})
 
     # xschem also connects a pin or a wire end that lies along a wire
-    pins = [_place(x, y, rotation, flip, offset)
-            for x, y, rotation, flip, _ in raw.values() for offset in PIN_OFFSETS.values()]
+    pins = [point for _, _, points in raw.values() for point in points.values()]
     for point in pins + [point for point, _ in labels] + [end for wire in wires for end in wire]:
         for start, end in wires:
             if _on_segment(point, start, end):
@@ -162,19 +163,35 @@ def read_schematic(path=SCHEMATIC):
     for point, label in labels:
         names.setdefault(find(point), set()).add(label)
 
-    devices = {}
-    for name, (x, y, rotation, flip, attributes) in raw.items():
-        for key in ("nf", "mult"):
-            if attributes.get(key, "1") != "1":
-                raise ModelError(f"{name}: {key}={attributes[key]} (the model takes one finger, one device)")
-        sizes = {key: _size(name, attributes, key) for key in SIZE_KEYS}
+    placed = {}
+    for name, (symbol, attributes, points) in raw.items():
         nets = {}
-        for pin, offset in PIN_OFFSETS.items():
-            root = find(_place(x, y, rotation, flip, offset))
+        for pin, point in points.items():
+            root = find(point)
             found = names.get(root, set())
             if len(found) > 1:
                 raise ModelError(f"{name}.{pin} is on a net with labels {sorted(found)}")
             nets[pin] = next(iter(found)) if found else root
+        placed[name] = (symbol, attributes, nets)
+    return placed
+
+
+def read_schematic(path=SCHEMATIC):
+    """Sizes and diffusion nets of T1, T2 and T3 from the xschem schematic."""
+    def keep(symbol, attributes):
+        return PIN_OFFSETS if symbol.endswith(SYMBOL) and attributes.get("name") in DEVICES else None
+
+    placed = _schematic(path, "injector", keep)
+    missing = [name for name in DEVICES if name not in placed]
+    if missing:
+        raise ModelError(f"{path}: no pfet_01v8 named {', '.join(missing)}")
+
+    devices = {}
+    for name, (_, attributes, nets) in placed.items():
+        for key in ("nf", "mult"):
+            if attributes.get(key, "1") != "1":
+                raise ModelError(f"{name}: {key}={attributes[key]} (the model takes one finger, one device)")
+        sizes = {key: _size(name, attributes, key) for key in SIZE_KEYS}
         devices[name] = Device(
             name, sizes["W"], sizes["L"],
             area={"D": sizes["ad"], "S": sizes["as"]},
