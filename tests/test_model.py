@@ -3,6 +3,7 @@ import os
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -411,3 +412,614 @@ def test_kit_from_environment(tmp_path, monkeypatch, variable):
     monkeypatch.delenv(variable)
     with pytest.raises(model.ModelError, match=f"{variable} is not set"):
         model.packet("tt", schematic=schematic(tmp_path))
+
+
+# monostable
+
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+
+# the drawn monostable, read off its schematic: nets in netlist order (D G S B, M P B, c0 c1)
+MONO = [
+    ("RT", "r", 0.35, 33.8, 1, "T DRV VSS"),
+    ("CT", "c", 3.5, 3.5, 2, "T VSS"),
+    ("MR", "n", 2.0, 0.15, 1, "T RDb VSS VSS"),
+    ("MRN", "n", 1.26, 0.15, 1, "READY T VSS VSS"),
+    ("MRP", "p", 0.84, 0.25, 1, "READY T VDD VDD"),
+    ("MAN", "n", 0.42, 1, 1, "DAb T VSS VSS"),
+    ("MAP", "p", 0.42, 1, 1, "DAb T VDD VDD"),
+    ("MBN", "n", 0.42, 5.4, 1, "DBb T VSS VSS"),
+    ("MBP", "p", 1.26, 0.25, 1, "DBb T VDD VDD"),
+    ("PN", "n", 0.42, 0.15, 1, "PDb PD VSS VSS"),
+    ("PP", "p", 0.84, 0.25, 1, "PDb PD VDD VDD"),
+    ("IN", "n", 0.42, 0.15, 1, "FIREb FIRE VSS VSS"),
+    ("IP", "p", 0.84, 0.25, 1, "FIREb FIRE VDD VDD"),
+    ("BN", "n", 0.42, 0.15, 1, "START FIREb VSS VSS"),
+    ("BP", "p", 0.84, 0.25, 1, "START FIREb VDD VDD"),
+    ("SN1", "n", 0.84, 0.15, 1, "Sb START s1 VSS"),
+    ("SN2", "n", 0.84, 0.15, 1, "s1 READY s2 VSS"),
+    ("SN3", "n", 0.84, 0.15, 1, "s2 PDb VSS VSS"),
+    ("SP1", "p", 0.84, 0.25, 1, "Sb START VDD VDD"),
+    ("SP2", "p", 0.84, 0.25, 1, "Sb READY VDD VDD"),
+    ("SP3", "p", 0.84, 0.25, 1, "Sb PDb VDD VDD"),
+    ("LN1", "n", 0.84, 0.15, 1, "RUN Sb l1 VSS"),
+    ("LN2", "n", 0.84, 0.15, 1, "l1 X VSS VSS"),
+    ("LP1", "p", 0.84, 0.25, 1, "RUN Sb VDD VDD"),
+    ("LP2", "p", 0.84, 0.25, 1, "RUN X VDD VDD"),
+    ("XN1", "n", 0.42, 0.15, 1, "X RUN x1 VSS"),
+    ("XN2", "n", 0.42, 0.15, 1, "x1 DBb x2 VSS"),
+    ("XN3", "n", 0.42, 0.15, 1, "x2 PDb VSS VSS"),
+    ("XP1", "p", 0.84, 0.25, 1, "X RUN VDD VDD"),
+    ("XP2", "p", 0.84, 0.25, 1, "X DBb VDD VDD"),
+    ("XP3", "p", 0.84, 0.25, 1, "X PDb VDD VDD"),
+    ("D1N", "n", 0.42, 3.7, 1, "D1 RUN VSS VSS"),
+    ("D1P", "p", 0.84, 0.25, 1, "D1 RUN VDD VDD"),
+    ("D2N", "n", 0.84, 0.15, 1, "D2 D1 VSS VSS"),
+    ("D2P", "p", 0.42, 4, 1, "D2 D1 VDD VDD"),
+    ("RN1", "n", 0.84, 0.15, 1, "RDb RUN r1 VSS"),
+    ("RN2", "n", 0.84, 0.15, 1, "r1 D2 VSS VSS"),
+    ("RP1", "p", 0.84, 0.25, 1, "RDb RUN VDD VDD"),
+    ("RP2", "p", 0.84, 0.25, 1, "RDb D2 VDD VDD"),
+    ("DN", "n", 0.42, 0.15, 1, "DRV RDb VSS VSS"),
+    ("DP", "p", 0.84, 0.25, 1, "DRV RDb VDD VDD"),
+    ("FN1", "n", 0.42, 0.15, 1, "P1b RUN f1 VSS"),
+    ("FN2", "n", 0.42, 0.15, 1, "f1 RDb VSS VSS"),
+    ("FP1", "p", 0.84, 0.25, 1, "P1b RUN VDD VDD"),
+    ("FP2", "p", 0.84, 0.25, 1, "P1b RDb VDD VDD"),
+    ("ON", "n", 0.84, 0.15, 1, "PHI1 P1b VSS VSS"),
+    ("OP", "p", 0.84, 0.25, 2, "PHI1 P1b VDD VDD"),
+    ("YN1", "n", 0.42, 0.15, 1, "Y X VSS VSS"),
+    ("YN2", "n", 0.42, 0.15, 1, "Y DAb VSS VSS"),
+    ("YP1", "p", 0.84, 0.25, 1, "Y X y1 VDD"),
+    ("YP2", "p", 0.84, 0.25, 1, "y1 DAb VDD VDD"),
+    ("TN", "n", 0.84, 0.15, 1, "PHI2 Y VSS VSS"),
+    ("TP", "p", 0.84, 0.25, 2, "PHI2 Y VDD VDD"),
+    ("CN", "n", 0.42, 0.15, 1, "CNT Y VSS VSS"),
+    ("CP", "p", 0.84, 0.25, 1, "CNT Y VDD VDD"),
+]
+
+# pin offsets of the kit's symbols, in the order of the nets above
+PINS = {"n": ((20, -30), (-20, 0), (20, 30), (20, 0)), "p": ((20, 30), (-20, 0), (20, -30), (20, 0)),
+        "r": ((0, 30), (0, -30), (-20, 0)), "c": ((0, -30), (0, 30))}
+SYMBOLS = {"n": "nfet_01v8", "p": "pfet_01v8", "r": "res_xhigh_po", "c": "cap_mim_m3_1"}
+DIFFUSIONS = ('ad="expr(\'int((@nf + 1)/2) * @W / @nf * 0.29\')" '
+              'pd="expr(\'2*int((@nf + 1)/2) * (@W / @nf + 0.29)\')" '
+              'as="expr(\'int((@nf + 2)/2) * @W / @nf * 0.29\')" '
+              'ps="expr(\'2*int((@nf + 2)/2) * (@W / @nf + 0.29)\')"')
+
+
+def mono_text():
+    lines = ["v {xschem version=3.4.5 file_version=1.2}"]
+    label = 0
+    for index, (name, kind, width, length, count, nets) in enumerate(MONO):
+        x, y = 200 * (index % 10), -200 * (index // 10)
+        if kind in "np":
+            body = f"name={name} W={width} L={length} nf=1 mult={count} {DIFFUSIONS} model={SYMBOLS[kind]}"
+        elif kind == "r":
+            body = f"name={name} W={width} L={length} model=res_xhigh_po mult={count}"
+        else:
+            body = f"name={name} model=cap_mim_m3_1 W={width} L={length} MF={count}"
+        lines.append(f"C {{sky130_fd_pr/{SYMBOLS[kind]}.sym}} {x} {y} 0 0 {{{body}}}")
+        for (dx, dy), net in zip(PINS[kind], nets.split()):
+            label += 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{label} lab={net}}}")
+    return "\n".join(lines) + "\n"
+
+
+def mono(tmp_path, old=None, new=None):
+    text = mono_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "monostable.sch"
+    path.write_text(text)
+    return path
+
+
+def binned_at(value, length, width, product, leff, weff):
+    return value + length / leff + width / weff + product / (leff * weff)
+
+
+def xhigh(sheet, polycd, head_scale, temperature_c, body_coefficient=True):
+    # res_xhigh_po 0.35/33.8: leff = l - 0.0592, weff = w - 0.056 + 2 sw_polycd, less 0.0672 (0.69 - w)
+    width = 0.35 - 0.056 + 2 * polycd - 0.0672 * (0.69 - 0.35)
+    body = sheet * (33.8 - 0.0592) / width
+    head = head_scale * 188.2 / (width + 1.41)
+    delta = temperature_c - 25.0
+    tc1 = -1.47e-3 - 5e-7 * sheet
+    body_factor = 1 + tc1 * delta + 2.7e-6 * delta ** 2 if body_coefficient else 1.0
+    return body * body_factor + 2 * head * (1 - 4.3e-4 * delta - 1.3e-5 * delta ** 2)
+
+
+# sheet resistance, sw_polycd (added in um, as the kit writes it) and head scale of nom, high and low
+RESISTOR_SETTINGS = {"tt": (2000.0, 0.0, 1.0), "ss": (2300.0, 5.5e-9, 1.125), "ff": (1700.0, -5.5e-9, 0.875)}
+
+
+@pytest.mark.parametrize("corner, temperature_c", [
+    ("tt", 27.0), ("tt", -40.0), ("tt", 85.0), ("ss", 85.0), ("ss", -40.0), ("ff", -40.0), ("ff", 85.0)])
+def test_resistor_by_hand(tmp_path, corner, temperature_c):
+    path = mono(tmp_path)
+    settings = RESISTOR_SETTINGS[corner]
+    with_coefficient = model.monostable(corner, temperature_c=temperature_c, schematic=path)
+    simulator = model.monostable(corner, temperature_c=temperature_c, simulator=True, schematic=path)
+    assert with_coefficient.resistance == pytest.approx(xhigh(*settings, temperature_c), rel=1e-9)
+    assert simulator.resistance == pytest.approx(xhigh(*settings, temperature_c, False), rel=1e-9)
+    assert simulator.resistance_coefficient == with_coefficient.resistance
+
+
+def test_resistor_coefficient_at_the_extremes(tmp_path):
+    # body tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C: 1.1720 at -40 C and 0.8615 at 85 C
+    path = mono(tmp_path)
+    cold = model.monostable("tt", temperature_c=-40.0, schematic=path)
+    hot = model.monostable("tt", temperature_c=85.0, schematic=path)
+    assert cold.resistance / cold.resistance_simulator == pytest.approx(1.1720, abs=2e-4)
+    assert hot.resistance / hot.resistance_simulator == pytest.approx(0.8615, abs=2e-4)
+
+
+@pytest.mark.parametrize("corner, area, offset", [
+    ("tt", 2e-15, 0.15), ("ss", 2.23e-15, 0.245), ("ff", 1.78e-15, 0.055)])
+def test_mim_by_hand(tmp_path, corner, area, offset):
+    # two units of ca (w + dw)(l + dw), the corner's C setting
+    result = model.monostable(corner, schematic=mono(tmp_path))
+    assert result.mim == pytest.approx(2 * area * (3.5 + offset) ** 2, rel=1e-9)
+
+
+def test_time_constant_by_hand(tmp_path):
+    temperature = 300.15
+    cox_n, cox_p = 3.9 * EPS0 / 4.148e-9, 3.9 * EPS0 / 4.23e-9
+    overlap_n, overlap_p = 2.449068e-10 + 1.4067e-12, 5.248925e-11 + 9.54827175e-12 + 1.2e-11
+    lcv_n, lcv_p = -2 * 9.87908e-9, 2 * 3e-9
+
+    # gates of MRN, MRP, MAN, MAP, MBN, MBP (um), dwc = 0
+    gates = sum(cox * width * 1e-6 * (length * 1e-6 + shift) + 2 * overlap * width * 1e-6
+                for cox, overlap, shift, width, length in (
+                    (cox_n, overlap_n, lcv_n, 1.26, 0.15), (cox_p, overlap_p, lcv_p, 0.84, 0.25),
+                    (cox_n, overlap_n, lcv_n, 0.42, 1.0), (cox_p, overlap_p, lcv_p, 0.42, 1.0),
+                    (cox_n, overlap_n, lcv_n, 0.42, 5.4), (cox_p, overlap_p, lcv_p, 1.26, 0.25)))
+
+    # drain of MR at 0.9 V: 0.58 um2, 4.58 um less the 2 um gate edge, at 27 C (tnom 30 C)
+    delta = -3.0
+    terms = [(0.58e-12, 1.35e-3 * (1 + 7.92e-4 * delta), 0.44, 0.729 - 1.2287e-3 * delta),
+             (2.58e-6, 3.67354204e-11 * (1 + 1e-5 * delta), 9e-4, 0.2),
+             (2.0e-6, 2.38232788e-10, 0.8, 0.95578)]
+    drain = sum(size * cj * (1 + 0.9 / pb) ** -m for size, cj, m, pb in terms) + overlap_n * 2.0e-6
+
+    # half the resistor's substrate capacitance: (l + 2.08) weff 1.06e-4 F/m2 / 2
+    poly = 0.5 * (33.8 + 2.08) * (0.35 - 0.056) * 1.06e-4 * 1e-12
+    mim = 2 * 2e-15 * 3.65 ** 2
+    capacitance = mim + poly + gates + drain
+
+    result = model.monostable("tt", temperature_c=temperature - 273.15, schematic=mono(tmp_path))
+    assert result.capacitance == pytest.approx(capacitance, rel=1e-6)
+    assert result.load == pytest.approx(capacitance - mim, rel=1e-6)
+    assert result.tau_s == pytest.approx(xhigh(*RESISTOR_SETTINGS["tt"], 27.0) * capacitance, rel=1e-6)
+
+
+# nshort_model.42 (MBN, 0.42/5.4) and pshort_model.31 (MBP, 1.26/0.25) at tt
+MBN_LEFF, MBN_WEFF = 5.4e-6 - 2 * 1.1932e-8, 0.42e-6 - 2 * 2.1859e-8
+MBP_LEFF, MBP_WEFF = 0.25e-6 + 2 * 1.3994e-8, 1.26e-6 - 2 * 7.3039e-9
+MBN = dict(
+    vth0=binned_at(0.518512321511687, 2.33971453200822e-7, -3.320584705516613e-9, -8.814038262313726e-14,
+                   MBN_LEFF, MBN_WEFF),
+    kt1=binned_at(-0.296504923284307, 2.062454881834426e-7, 5.18214554600651e-9, -1.240873817132786e-13,
+                  MBN_LEFF, MBN_WEFF),
+    nfactor=binned_at(1.841810105518711, 2.772864712838334e-6, 5.031605063882827e-7, -1.293385552188155e-12,
+                      MBN_LEFF, MBN_WEFF),
+    u0=binned_at(0.030218433300949, 7.891021921189781e-9, -2.278099994334348e-9, 2.980188521484672e-15,
+                 MBN_LEFF, MBN_WEFF),
+    ute=binned_at(-2.458926124939385, 5.770524024929533e-6, 6.216745483770304e-7, -3.059195468642898e-12,
+                  MBN_LEFF, MBN_WEFF),
+    k3=2.0, toxe=4.148e-9, leff=MBN_LEFF, weff=MBN_WEFF)
+MBP = dict(
+    vth0=-binned_at(-0.898665874443435, -2.47045293961666e-8, -4.417326424694477e-10, 4.885547948940715e-15,
+                    MBP_LEFF, MBP_WEFF),
+    kt1=binned_at(-0.4465487668033, -2.739284604212753e-8, 3.04374721618198e-7, -7.556787168928261e-14,
+                  MBP_LEFF, MBP_WEFF),
+    nfactor=binned_at(1.286512992138004, 1.420500879593939e-7, -7.256414746185846e-7, 2.222645493190001e-13,
+                      MBP_LEFF, MBP_WEFF),
+    u0=binned_at(4.516182440855904e-3, -1.403367379403021e-10, 6.289958725098423e-9, -1.489488917862708e-15,
+                 MBP_LEFF, MBP_WEFF),
+    ute=binned_at(-0.401747722602166, 1.257081168727968e-8, 3.037568574242714e-7, -3.752880315887361e-14,
+                  MBP_LEFF, MBP_WEFF),
+    k3=-15.845, toxe=4.23e-9, leff=MBP_LEFF, weff=MBP_WEFF)
+
+
+def ekv(card, drive, temperature):
+    """Saturation current of one device from its card numbers, at zero source-bulk bias."""
+    ut = K_B * temperature / Q_E
+    cox = 3.9 * EPS0 / card["toxe"]
+    vt = card["vth0"] + card["k3"] * card["toxe"] * PHIS / card["weff"] + card["kt1"] * (temperature / TNOM - 1)
+    n = 1 + card["nfactor"] * EPS_SI / (math.sqrt(2 * EPS_SI * PHIS / (Q_E * 1.7e23)) * cox)
+    beta = card["u0"] * (temperature / TNOM) ** card["ute"] * cox * card["weff"] / card["leff"]
+    return 2 * n * beta * ut ** 2 * math.log(1 + math.exp((drive - vt) / (2 * n * ut))) ** 2
+
+
+def test_nfet_card_constants():
+    constants = model.device_constants(model.read_kit("tt"), 0.42, 5.4, 300.15, NFET)
+    assert constants.bin == "nshort_model.42"
+    assert (constants.leff, constants.weff) == pytest.approx((MBN_LEFF, MBN_WEFF), rel=1e-12)
+    found = (constants.vth0, constants.kt1, constants.nfactor, constants.k3)
+    assert found == pytest.approx((MBN["vth0"], MBN["kt1"], MBN["nfactor"], 2.0), rel=1e-9)
+    assert constants.mobility == pytest.approx(MBN["u0"] * (300.15 / TNOM) ** MBN["ute"], rel=1e-9)
+
+
+def test_detector_b_threshold_by_hand(tmp_path):
+    temperature = 300.15
+
+    def excess(level):
+        return ekv(MBN, level, temperature) - ekv(MBP, VDD - level, temperature)
+
+    low, high = 0.0, VDD
+    for _ in range(100):
+        middle = (low + high) / 2
+        low, high = (middle, high) if excess(middle) < 0 else (low, middle)
+    result = model.monostable("tt", simulator=True, schematic=mono(tmp_path))
+    assert result.thresholds["B"] == pytest.approx(low, abs=1e-6)
+    assert result.stages["T to V_B"] == pytest.approx(result.tau_s * math.log(VDD / (VDD - low)), rel=1e-6)
+
+
+def hand_loop(corner, temperature_c, simulator):
+    """The monostable's edges and TAU_MONO worked from MONO and the card constants in the test."""
+    vdd = model.CORNERS[corner][0]
+    temperature = temperature_c + 273.15
+    ut = K_B * temperature / Q_E
+    kit = model.read_kit(corner, resistors={"tt": "nom", "ss": "high", "ff": "low"}[corner],
+                         capacitors={"tt": "nom", "ss": "high", "ff": "low"}[corner])
+    devices = {}
+    for name, kind, width, length, count, nets in MONO:
+        if kind not in "np":
+            continue
+        c = model.device_constants(kit, width, length, temperature, NFET if kind == "n" else PFET)
+        drain, gate, source, _ = nets.split()
+        vt = c.vth0 + c.k3 * c.toxe * c.phis / c.weff + c.kt1 * (temperature / c.tnom - 1)
+        n = 1 + c.nfactor * EPS_SI / (math.sqrt(2 * EPS_SI * c.phis / (Q_E * c.ndep)) * c.cox)
+        # nf = 1: ad = 0.29 W, pd = 2 (W + 0.29), a junction of area, sidewall less the gate edge, gate edge
+        junction = sum(size * cj * (1 + vdd / 2 / pb) ** -m for size, (cj, m, pb) in zip(
+            (0.29 * width * 1e-12, 2 * (width + 0.29) * 1e-6 - c.wcj, c.wcj),
+            (c.junction["area"], c.junction["side"], c.junction["gate"])))
+        devices[name] = dict(
+            drain=drain, gate=gate, source=source,
+            gate_c=count * (c.cox * c.wcv * c.lcv + 2 * c.overlap),
+            diffusion_c=count * (junction + c.overlap),
+            on=lambda drive, vt=vt, n=n, count=count, c=c: count * 2 * n * c.mobility * c.cox * c.weff / c.leff
+            * ut ** 2 * math.log(1 + math.exp((drive - vt) / (2 * n * ut))) ** 2)
+
+    settings = {"tt": (2000.0, 0.0, 1.0, 1.0), "ss": (2300.0, 5.5e-9, 1.125, 1.19),
+                "ff": (1700.0, -5.5e-9, 0.875, 0.81)}[corner]
+    weff = 0.35 - 0.056 + 2 * settings[1]
+    mim = 2 * {"tt": 2e-15, "ss": 2.23e-15, "ff": 1.78e-15}[corner] * (3.5 + {"tt": 0.15, "ss": 0.245,
+                                                                              "ff": 0.055}[corner]) ** 2
+    poly = 0.5 * (33.8 + 2.08) * weff * 1.06e-4 * 1e-12 * settings[3]
+    extra = {"T": mim + poly, "DRV": poly}
+
+    def load(net):
+        total = extra.get(net, 0.0)
+        for device in devices.values():
+            total += device["gate_c"] * (device["gate"] == net)
+            total += device["diffusion_c"] * ((device["drain"] == net) + (device["source"] == net))
+        return total
+
+    def edge(net, *names):
+        return load(net) * vdd / 2 * sum(1 / devices[name]["on"](vdd) for name in names)
+
+    stages = {
+        "D1 falls": edge("D1", "D1N"), "D2 rises": edge("D2", "D2P"), "RDb falls": edge("RDb", "RN1", "RN2"),
+        "DRV rises": edge("DRV", "DP"), "Y rises": edge("Y", "YP1", "YP2"), "PHI2 falls": edge("PHI2", "TN"),
+        "X rises": edge("X", "XP2"), "Y falls": edge("Y", "YN1"), "PHI2 rises": edge("PHI2", "TP"),
+        "RUN falls": edge("RUN", "LN1", "LN2"), "RDb rises": edge("RDb", "RP1"),
+        "READY rises": edge("READY", "MRP"), "Sb falls": edge("Sb", "SN1", "SN2", "SN3"),
+        "RUN rises": edge("RUN", "LP1"), "P1b falls": edge("P1b", "FN1", "FN2"),
+        "PHI1 rises": edge("PHI1", "OP"), "P1b rises": edge("P1b", "FP2"), "PHI1 falls": edge("PHI1", "ON"),
+    }
+
+    resistance = xhigh(*settings[:3], temperature_c, not simulator)
+    tau = resistance * load("T")
+    levels = {}
+    for label, output, low_name, high_name in (("A", "DAb", "MAN", "MAP"), ("B", "DBb", "MBN", "MBP"),
+                                               ("R", "READY", "MRN", "MRP")):
+        low, high = 0.0, vdd
+        for _ in range(100):
+            middle = (low + high) / 2
+            if devices[low_name]["on"](middle) < devices[high_name]["on"](vdd - middle):
+                low = middle
+            else:
+                high = middle
+        levels[label] = low
+        if label == "R":
+            continue
+
+        # midpoint steps of tau / 20000 until the output has moved half the supply
+        need, charge, t, step = load(output) * vdd / 2, 0.0, 0.0, tau / 20000
+        while charge < need:
+            level = vdd - (vdd - low) * math.exp(-(t + step / 2) / tau)
+            rate = devices[low_name]["on"](level) - devices[high_name]["on"](vdd - level)
+            if charge + rate * step >= need:
+                t += (need - charge) / rate
+                break
+            charge += rate * step
+            t += step
+        stages[f"detector {label}"] = t
+        stages[f"T to V_{label}"] = tau * math.log(vdd / (vdd - low))
+
+    late = stages["detector B"] + stages["X rises"] + stages["RUN falls"] + stages["RDb rises"]
+    peak = vdd - (vdd - levels["B"]) * math.exp(-late / tau)
+    stages["T reset"] = load("T") * (peak - levels["R"]) / devices["MR"]["on"](vdd)
+    period = sum(stages[name] for name in (
+        "D1 falls", "D2 rises", "RDb falls", "DRV rises", "T to V_B", "detector B", "X rises", "RUN falls",
+        "RDb rises", "T reset", "READY rises", "Sb falls", "RUN rises"))
+    phases = {
+        "fill": stages["D1 falls"] + stages["D2 rises"] + stages["RDb falls"] + stages["P1b rises"]
+        + stages["PHI1 falls"] - stages["P1b falls"] - stages["PHI1 rises"],
+        "spill": stages["DRV rises"] + stages["T to V_A"] + stages["detector A"] + stages["Y rises"]
+        + stages["PHI2 falls"] - stages["P1b rises"] - stages["PHI1 falls"],
+        "transfer": stages["T to V_B"] + stages["detector B"] + stages["X rises"] + stages["Y falls"]
+        + stages["PHI2 rises"] - stages["T to V_A"] - stages["detector A"] - stages["Y rises"]
+        - stages["PHI2 falls"],
+    }
+    phases["gap"] = period - sum(phases.values())
+    return stages, levels, phases, period
+
+
+@pytest.mark.parametrize("corner, temperature_c, simulator", [
+    ("tt", 27.0, True), ("tt", 27.0, False), ("ss", 85.0, True), ("ff", -40.0, False), ("tt", 85.0, False)])
+def test_retrigger_period_by_hand(tmp_path, corner, temperature_c, simulator):
+    stages, levels, phases, period = hand_loop(corner, temperature_c, simulator)
+    result = model.monostable(corner, temperature_c=temperature_c, simulator=simulator, schematic=mono(tmp_path))
+    assert set(result.stages) == set(stages)
+    for name, value in stages.items():
+        # the detector delays are summed in steps of tau / 20000 here
+        assert result.stages[name] == pytest.approx(value, rel=1e-3 if name.startswith("detector") else 1e-6), name
+    for label, level in levels.items():
+        assert result.thresholds[label] == pytest.approx(level, abs=1e-6), label
+    for name, value in phases.items():
+        assert result.phases[name] == pytest.approx(value, abs=2e-12), name
+    assert result.tau_mono_s == pytest.approx(period, rel=1e-4)
+
+
+# signoff sim signoff/pixel.toml monostable --schematic: monostable.tau_mono_ns, r_kohm and c_ff
+BENCH_MONOSTABLE = {"tt": (22.719, 249.08, 53.29), "ss": (32.297, 286.42, 62.552), "ff": (15.621, 211.72, 44.991)}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_schematic_against_monostable_bench(corner):
+    # The bench runs without the resistor body's coefficient, so the simulator's view is compared.
+    # The hand model lies within 5 % of the bench at every corner; 15 % leaves room for its stated
+    # approximations and still catches a factor of 2, a lost fill delay (a sixth of the period) or
+    # the gates on T (a third of C_T).
+    tau_mono, resistance, capacitance = BENCH_MONOSTABLE[corner]
+    result = model.monostable(corner, simulator=True)
+    assert result.resistance / 1e3 == pytest.approx(resistance, rel=1e-3)
+    assert result.mim * 1e15 == pytest.approx(capacitance, rel=1e-3)
+    assert abs(result.tau_mono_s * 1e9 / tau_mono - 1) < 0.15
+
+
+def test_saturation_by_hand(tmp_path):
+    path, injector = mono(tmp_path), schematic(tmp_path)
+    timing = model.monostable("tt", schematic=path)
+    q0 = model.packet("tt", spill_s=timing.phases["spill"], transfer_s=timing.phases["transfer"],
+                      schematic=injector).q0_e
+    result = model.saturation("tt", monostable_schematic=path, injector_schematic=injector)
+    assert result.q0_e == pytest.approx(q0, rel=1e-12)
+    assert result.tau_mono_s == pytest.approx(timing.tau_mono_s, rel=1e-12)
+    assert result.current_a == pytest.approx(q0 * 1.602176634e-19 / timing.tau_mono_s, rel=1e-12)
+
+    # the same packet over the simulator's longer period gives less current
+    simulator = model.saturation("tt", simulator=True, monostable_schematic=path, injector_schematic=injector)
+    assert simulator.tau_mono_s > result.tau_mono_s
+
+
+@pytest.mark.parametrize("changes, message", [
+    (dict(temperature_c=125.01), "temperature"),
+    (dict(temperature_c=-40.01), "temperature"),
+    (dict(vdd=1.59), "VDD"),
+    (dict(vdd=2.01), "VDD"),
+    (dict(vdd=float("nan")), "VDD must be a finite number"),
+    (dict(corner="sf"), "corner"),
+])
+def test_monostable_limits(tmp_path, changes, message):
+    arguments = dict(corner="tt", schematic=mono(tmp_path))
+    arguments.update(changes)
+    with pytest.raises(model.ModelError, match=message):
+        model.monostable(**arguments)
+
+
+def test_monostable_limit_edges_pass(tmp_path):
+    path = mono(tmp_path)
+    for changes in (dict(temperature_c=125.0), dict(temperature_c=-40.0), dict(vdd=1.6), dict(vdd=2.0)):
+        assert model.monostable("tt", schematic=path, **changes).tau_mono_s > 0
+
+
+def test_monostable_schematic_read_like_the_committed_one(tmp_path):
+    committed = model.read_monostable()
+    written = model.read_monostable(mono(tmp_path))
+    assert set(committed) == set(written)
+    for name, part in committed.items():
+        assert (part.symbol, part.count, part.nets) == (written[name].symbol, written[name].count,
+                                                        written[name].nets), name
+        assert part.sizes == pytest.approx(written[name].sizes, rel=1e-12), name
+
+
+def test_missing_monostable_schematic(tmp_path):
+    with pytest.raises(model.ModelError, match="monostable schematic not found"):
+        model.monostable("tt", schematic=tmp_path / "monostable.sch")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("name=RT W=0.35", "name=RT W=0.3x5", r"RT: W='0.3x5' is not a plain number"),
+    ("name=CT model=cap_mim_m3_1 W=3.5 L=3.5 MF=2", "name=CT model=cap_mim_m3_1 W=3.5 L=3.5 MF=two",
+     r"CT: MF='two' is not a whole number"),
+    ("name=MR W=2.0 L=0.15 nf=1 mult=1 ad=\"expr('int((@nf + 1)/2) * @W / @nf * 0.29')\"",
+     "name=MR W=2.0 L=0.15 nf=1 mult=1 ad=\"expr('int((@nf + 1)/2) * @W / @nf * 0.2 9')\"", "cannot evaluate ad"),
+    ("name=MR W=2.0 L=0.15 nf=1 mult=1 ad=\"expr('int((@nf + 1)/2) * @W / @nf * 0.29')\"",
+     "name=MR W=2.0 L=0.15 nf=1 mult=1 ad=\"expr('int((@nf + 1)/2) * @Wd / @nf * 0.29')\"", "refers to @Wd"),
+    ("name=MR W=2.0 L=0.15 nf=1", "name=MR W=2.0 L=0.15 nf=2", "MR: nf=2"),
+    ("name=MBN W=0.42 L=5.4", "name=MBN W=0.415 L=5.4", "no sky130_fd_pr__nfet_01v8 bin holds W = 0.415"),
+    ("name=D2P W=0.42 L=4", "name=D2X W=0.42 L=4", "no MOSFET named D2P"),
+    ("name=RT W=0.35", "name=RX W=0.35", "no res_xhigh_po named RT"),
+    ("780 -600 0 0 {name=l135 lab=D1}", "780 -600 0 0 {name=l135 lab=RUN}", "D2P: gate is on RUN, expected D1"),
+])
+def test_bad_monostable_schematic(tmp_path, old, new, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.monostable("tt", schematic=mono(tmp_path, old, new))
+
+
+SWAPPED = [("name=MAN W=0.42 L=1 ", "name=MAN W=0.42 L=5.4 "), ("name=MAP W=0.42 L=1 ", "name=MAP W=1.26 L=0.25 "),
+           ("name=MBN W=0.42 L=5.4", "name=MBN W=0.42 L=1"), ("name=MBP W=1.26 L=0.25", "name=MBP W=0.42 L=1")]
+
+
+@pytest.mark.parametrize("swaps, message", [
+    (SWAPPED, "detector A switches at 0.810 V, not below detector B at 0.669 V"),
+    (SWAPPED[:2], "detector A switches at 0.810 V, not below detector B at 0.810 V"),
+])
+def test_detector_order(tmp_path, swaps, message):
+    path = mono(tmp_path)
+    text = path.read_text()
+    for old, new in swaps:
+        assert old in text
+        text = text.replace(old, new)
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match=message):
+        model.monostable("tt", schematic=path)
+
+
+@pytest.mark.parametrize("length, passes", [("3", True), ("4", False)])
+def test_reset_detector_below_the_peak_of_t(tmp_path, length, passes):
+    # a low detector B with a long MBP: T peaks just above detector R at L = 3 um, just below at 4 um
+    path = mono(tmp_path)
+    text = path.read_text()
+    for old, new in (("name=MAN W=0.42 L=1 ", "name=MAN W=7 L=0.15 "), ("name=MAP W=0.42 L=1 ", "name=MAP W=0.42 L=20 "),
+                     ("name=MBN W=0.42 L=5.4", "name=MBN W=1.26 L=0.15"),
+                     ("name=MBP W=1.26 L=0.25", f"name=MBP W=0.42 L={length}")):
+        text = text.replace(old, new)
+    path.write_text(text)
+    if passes:
+        result = model.monostable("tt", schematic=path)
+        assert 0 < result.stages["T reset"] < 1e-12
+    else:
+        with pytest.raises(model.ModelError, match=r"detector R switches at 0.524 V, above the peak of T at 0.521 V"):
+            model.monostable("tt", schematic=path)
+
+
+def test_corner_settings():
+    assert model.corner_settings() == {"tt": {"res": "nom", "cap": "nom"}, "ss": {"res": "high", "cap": "high"},
+                                       "ff": {"res": "low", "cap": "low"}}
+
+
+def test_corners_agree_with_the_limits():
+    corners = tomllib.loads(model.LIMITS.read_text())["corner"]
+    assert {entry["name"]: (entry["vdd"], entry["temp"]) for entry in corners} == model.CORNERS
+
+
+def limits(tmp_path, old=None, new=None):
+    text = model.LIMITS.read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new)
+    path = tmp_path / "pixel.limits.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('res = "high"', 'res = "medium"', "corner ss has res = 'medium', expected high or low"),
+    ('cap = "low"', 'cap = "nom"', "corner ff has cap = 'nom', expected high or low"),
+    ('name = "tt"', 'name = "typical"', "no corner tt"),
+    ('[[corner]]\nname = "ss"', '[[corner]\nname = "ss"', "pixel.limits.toml"),
+])
+def test_bad_limits(tmp_path, old, new, message):
+    with pytest.raises(model.ModelError, match=message):
+        model.monostable("tt", schematic=mono(tmp_path), limits=limits(tmp_path, old, new))
+
+
+def test_missing_limits(tmp_path):
+    with pytest.raises(model.ModelError, match="limits file not found"):
+        model.monostable("tt", schematic=mono(tmp_path), limits=tmp_path / "pixel.limits.toml")
+
+
+def test_no_corners_in_the_limits(tmp_path):
+    path = tmp_path / "pixel.limits.toml"
+    path.write_text('kind = "analog"\n')
+    with pytest.raises(model.ModelError, match=r"no \[\[corner\]\] entries"):
+        model.monostable("tt", schematic=mono(tmp_path), limits=path)
+
+
+KIT_FILES = ("parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_res_high.spice",
+             "parameters_cap_nom.spice", "parameters_cap_high.spice", "models_global.spice", "models_fet.spice",
+             "models_resistors.spice", "models_capacitors.spice")
+
+
+def rc_kit(tmp_path, name=None, change=None, section=None):
+    real = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    combined = tmp_path / "nokit" / "libs.tech" / "combined"
+    (combined / "continuous").mkdir(parents=True)
+    for file in KIT_FILES:
+        if file == name and change is None:
+            continue
+        text = (real / file).read_text()
+        if file == name:
+            changed = change(text)
+            assert changed != text
+            text = changed
+        (combined / "continuous" / file).write_text(text)
+    section = section or (".include continuous/parameters_fet_tt.spice\n.include continuous/parameters_res_nom.spice\n"
+                          ".include continuous/parameters_cap_nom.spice\n")
+    (combined / "sky130.lib.spice").write_text(
+        ".lib tt\n.param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1\n"
+        + section + ".include continuous/models_global.spice\n.include continuous/models_fet.spice\n"
+        ".include continuous/models_resistors.spice\n.include continuous/models_capacitors.spice\n.endl tt\n")
+    return str(tmp_path)
+
+
+def test_rc_kit_reads_like_the_real_one(tmp_path):
+    path = mono(tmp_path)
+    expected = model.monostable("tt", schematic=path)
+    found = model.monostable("tt", schematic=path, pdk_root=rc_kit(tmp_path), kit="nokit")
+    assert (found.resistance, found.capacitance, found.tau_mono_s) == pytest.approx(
+        (expected.resistance, expected.capacitance, expected.tau_mono_s), rel=1e-12)
+
+
+@pytest.mark.parametrize("name, change, message", [
+    ("models_resistors.spice", None, "included model file .*models_resistors.spice is missing"),
+    ("parameters_cap_nom.spice", None, "included model file .*parameters_cap_nom.spice is missing"),
+    ("models_resistors.spice",
+     lambda text: text.replace("sky130_fd_pr__res_xhigh_po r0", "sky130_fd_pr__res_xhigh_p0 r0"),
+     "no .subckt sky130_fd_pr__res_xhigh_po"),
+    ("models_capacitors.spice",
+     lambda text: text.replace("sky130_fd_pr__cap_mim_m3_1 c0", "sky130_fd_pr__cap_mim_m3_9 c0"),
+     "no .subckt sky130_fd_pr__cap_mim_m3_1"),
+    ("models_resistors.spice", lambda text: text.replace("rend1 r0 t1 reshead", "rend1 r0 t1 reshed"),
+     "sky130_fd_pr__res_xhigh_po has no .model reshed"),
+    ("parameters_res_nom.spice", lambda text: text.replace("{2000.0+corner_factor*0.0}", "{2000.0+corner_factor*0.0x}"),
+     "cannot evaluate sw_sky130_fd_pr__res_xhigh_po_rs"),
+    ("parameters_cap_nom.spice", lambda text: re.sub(r"\.param sw_cap_mim_ca = .*\n", "", text),
+     "parameter sw_cap_mim_ca not found"),
+    ("models_resistors.spice", lambda text: text.replace("rend2 t2 r1 reshead", "rend2 t3 r1 reshead"),
+     "the resistor elements of sky130_fd_pr__res_xhigh_po do not chain r0 to r1"),
+])
+def test_bad_rc_kit(tmp_path, name, change, message):
+    kit = rc_kit(tmp_path, name, change)
+    with pytest.raises(model.ModelError, match=message):
+        model.monostable("tt", schematic=mono(tmp_path), pdk_root=kit, kit="nokit")
+
+
+def test_rc_setting_needs_its_file(tmp_path):
+    # a tt section without parameters_res_*.spice cannot take the high setting
+    kit = rc_kit(tmp_path, section=".include continuous/parameters_fet_tt.spice\n"
+                                   ".include continuous/parameters_cap_nom.spice\n")
+    path = limits(tmp_path, 'name = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n',
+                  'name = "tt"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\nres = "high"\n')
+    with pytest.raises(model.ModelError, match="corner tt includes no parameters_res file to set high"):
+        model.monostable("tt", schematic=mono(tmp_path), limits=path, pdk_root=kit, kit="nokit")
+    with pytest.raises(model.ModelError, match="resistor setting 'medium' is not one of nom, high, low"):
+        model.read_kit("tt", resistors="medium")
+
+
+def test_monostable_command_line(tmp_path, capsys):
+    assert model.main(["--monostable", "--monostable-schematic", str(mono(tmp_path)),
+                       "--schematic", str(schematic(tmp_path))]) == 0
+    output = capsys.readouterr().out
+    rows = [line for line in output.splitlines() if re.match(r"\| (tt|ss|ff) \|", line)]
+    assert len(rows) == 7 + 14
+    assert "| tt | 27 | 1.80 | 249.1 | 247.9 | 53.29 |" in output
+    assert re.search(r"\| ff \| -40 \| with tc \|", output)
+    assert model.main(["--monostable", "--limits", str(tmp_path / "none.toml")]) == 2
+    assert "limits file not found" in capsys.readouterr().err

@@ -7,6 +7,7 @@ import math
 import os
 import re
 import sys
+import tomllib
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -40,6 +41,8 @@ VDD_RANGE = (1.6, 2.0)
 VINT_MARGIN = 0.1
 SCHEMATIC = Path(__file__).resolve().parents[1] / "injector" / "injector.sch"
 BENCH = Path(__file__).resolve().parents[2] / "cace" / "benches" / "injector.sp"
+MONOSTABLE = Path(__file__).resolve().parents[1] / "monostable" / "monostable.sch"
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "pixel.limits.toml"
 BIASES = ("vb1", "vb2", "vint")
 
 
@@ -219,7 +222,8 @@ def island(devices, left, right):
 
 FUNCTIONS = {
     "exp": math.exp, "sqrt": math.sqrt, "log": math.log, "ln": math.log,
-    "abs": abs, "min": min, "max": max, "pow": math.pow,
+    "abs": abs, "min": min, "max": max, "pow": math.pow, "tanh": math.tanh,
+    "int": lambda value: float(math.trunc(value)),
 }
 # the Monte Carlo draws are switched off (MC_*_SWITCH = 0) in the corners read here
 NOMINAL = ("agauss", "gauss", "aunif", "unif")
@@ -788,8 +792,520 @@ def packet(corner="tt", vb1=None, vb2=None, vdd=None, temperature_c=None, spill_
     )
 
 
+# monostable
+
+# pin offsets of the kit's symbols at rotation 0, no flip, in the order of their netlist pins
+PARTS = {
+    "nfet_01v8": {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0), "B": (20.0, 0.0)},
+    "pfet_01v8": {"D": (20.0, 30.0), "G": (-20.0, 0.0), "S": (20.0, -30.0), "B": (20.0, 0.0)},
+    "res_xhigh_po": {"M": (0.0, 30.0), "P": (0.0, -30.0), "B": (-20.0, 0.0)},
+    "cap_mim_m3_1": {"c0": (0.0, -30.0), "c1": (0.0, 30.0)},
+}
+PART_SIZES = {"nfet_01v8": SIZE_KEYS, "pfet_01v8": SIZE_KEYS, "res_xhigh_po": ("W", "L"),
+              "cap_mim_m3_1": ("W", "L")}
+PART_COUNT = {"nfet_01v8": "mult", "pfet_01v8": "mult", "res_xhigh_po": "mult", "cap_mim_m3_1": "MF"}
+TIMING_RESISTOR, TIMING_CAPACITOR, TIMING_NODE = "RT", "CT", "T"
+
+# each edge: the node and the devices from it to the rail, with their gate nets
+EDGES = {
+    "D1 falls": ("D1", (("D1N", "RUN"),)),
+    "D2 rises": ("D2", (("D2P", "D1"),)),
+    "RDb falls": ("RDb", (("RN1", "RUN"), ("RN2", "D2"))),
+    "DRV rises": ("DRV", (("DP", "RDb"),)),
+    "Y rises": ("Y", (("YP1", "X"), ("YP2", "DAb"))),
+    "PHI2 falls": ("PHI2", (("TN", "Y"),)),
+    "X rises": ("X", (("XP2", "DBb"),)),
+    "Y falls": ("Y", (("YN1", "X"),)),
+    "PHI2 rises": ("PHI2", (("TP", "Y"),)),
+    "RUN falls": ("RUN", (("LN1", "Sb"), ("LN2", "X"))),
+    "RDb rises": ("RDb", (("RP1", "RUN"),)),
+    "READY rises": ("READY", (("MRP", "T"),)),
+    "Sb falls": ("Sb", (("SN1", "START"), ("SN2", "READY"), ("SN3", "PDb"))),
+    "RUN rises": ("RUN", (("LP1", "Sb"),)),
+    "P1b falls": ("P1b", (("FN1", "RUN"), ("FN2", "RDb"))),
+    "PHI1 rises": ("PHI1", (("OP", "P1b"),)),
+    "P1b rises": ("P1b", (("FP2", "RDb"),)),
+    "PHI1 falls": ("PHI1", (("ON", "P1b"),)),
+}
+DETECTORS = {"A": ("DAb", "MAN", "MAP"), "B": ("DBb", "MBN", "MBP"), "R": ("READY", "MRN", "MRP")}
+RESET_SWITCH = ("MR", "RDb")
+
+# one retrigger period from RUN rising, and each phase as the later edge less the earlier
+LOOP = ("D1 falls", "D2 rises", "RDb falls", "DRV rises", "T to V_B", "detector B", "X rises",
+        "RUN falls", "RDb rises", "T reset", "READY rises", "Sb falls", "RUN rises")
+PHASES = {
+    "fill": (("D1 falls", "D2 rises", "RDb falls", "P1b rises", "PHI1 falls"), ("P1b falls", "PHI1 rises")),
+    "spill": (("DRV rises", "T to V_A", "detector A", "Y rises", "PHI2 falls"), ("P1b rises", "PHI1 falls")),
+    "transfer": (("T to V_B", "detector B", "X rises", "Y falls", "PHI2 rises"),
+                 ("T to V_A", "detector A", "Y rises", "PHI2 falls")),
+}
+
+
+def corner_settings(path=LIMITS):
+    """Resistor and capacitor setting (nom, high or low) of each corner of the locked limits."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"limits file not found: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ModelError(f"{path}: {error}") from None
+    corners = data.get("corner")
+    if not isinstance(corners, list) or not corners:
+        raise ModelError(f"{path}: no [[corner]] entries")
+    settings = {}
+    for entry in corners:
+        name = entry.get("name")
+        found = {}
+        for key in ("res", "cap"):
+            value = entry.get(key, "nom")
+            if value not in RC_SETTINGS[1:] and key in entry:
+                raise ModelError(f"{path}: corner {name} has {key} = {value!r}, expected high or low")
+            found[key] = value
+        settings[name] = found
+    return settings
+
+
+@dataclass
+class Part:
+    name: str
+    symbol: str
+    sizes: dict
+    count: int
+    nets: dict
+
+
+def _dimension(name, attributes, key):
+    """A plain number, or xschem's expr('...') of plain @W, @L and @nf."""
+    if key not in attributes:
+        raise ModelError(f"{name}: no {key} in the schematic")
+    value = attributes[key]
+    formula = re.fullmatch(r"expr\('([^']*)'\)", value)
+    if formula is None:
+        return _size(name, attributes, key)
+
+    def reference(match):
+        if match.group(1) not in ("W", "L", "nf"):
+            raise ModelError(f"{name}: {key} refers to @{match.group(1)} (only @W, @L and @nf are read)")
+        return repr(_size(name, attributes, match.group(1)))
+
+    text = re.sub(r"@(\w+)", reference, formula.group(1))
+    return Scope({}, where=f"{name} in the schematic").evaluate(text, key)
+
+
+def read_monostable(path=MONOSTABLE):
+    """Every device of the monostable with its sizes (um, um2), count and nets."""
+    path = Path(path)
+
+    def keep(symbol, attributes):
+        kind = symbol.removeprefix("sky130_fd_pr/").removesuffix(".sym")
+        if not symbol.startswith("sky130_fd_pr/") or kind not in PARTS:
+            raise ModelError(f"{path}: {symbol} is not a device the model reads")
+        return PARTS[kind]
+
+    parts = {}
+    for name, (symbol, attributes, nets) in _schematic(path, "monostable", keep).items():
+        kind = symbol.removeprefix("sky130_fd_pr/").removesuffix(".sym")
+        if kind in ("nfet_01v8", "pfet_01v8"):
+            if attributes.get("nf", "1") != "1":
+                raise ModelError(f"{name}: nf={attributes['nf']} (the model takes one finger)")
+            rail = "VSS" if kind == "nfet_01v8" else "VDD"
+            if nets["B"] != rail:
+                raise ModelError(f"{name}: body is on {nets['B']}, expected {rail}")
+        sizes = {key: _dimension(name, attributes, key) for key in PART_SIZES[kind]}
+        count = attributes.get(PART_COUNT[kind], "1")
+        if not re.fullmatch(r"[1-9]\d*", count):
+            raise ModelError(f"{name}: {PART_COUNT[kind]}={count!r} is not a whole number of devices")
+        parts[name] = Part(name, kind, sizes, int(count), nets)
+
+    for name, kind, ends in ((TIMING_RESISTOR, "res_xhigh_po", {TIMING_NODE, "DRV"}),
+                             (TIMING_CAPACITOR, "cap_mim_m3_1", {TIMING_NODE, "VSS"})):
+        if name not in parts or parts[name].symbol != kind:
+            raise ModelError(f"{path}: no {kind} named {name}")
+        found = {net for pin, net in parts[name].nets.items() if pin != "B"}
+        if found != ends:
+            raise ModelError(f"{name} connects {sorted(map(str, found))}, expected {sorted(ends)}")
+    return parts
+
+
+# passives of the kit
+
+def _subckt_instance(kit, name, values):
+    """Scope of one instance of a kit subcircuit, its elements and its .model cards."""
+    lines = kit.subckt(name)
+    header = " ".join(lines[0].split()[2:])
+    first = re.search(r"[A-Za-z_]\w*\s*=", header)
+    nodes = [node.lower() for node in (header[:first.start()] if first else header).split()]
+    raw = _assignments(header[first.start():]) if first else {}
+    raw.update({key: repr(value) for key, value in values.items()})
+    elements = []
+    models = {}
+    for line in lines[1:]:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".param":
+            raw.update(_assignments(line[6:]))
+        elif keyword == ".model":
+            models[words[1].lower()] = _assignments(" ".join(words[3:]))
+        elif keyword[0] in "rcx":
+            text = line[len(words[0]):]
+            first = re.search(r"[A-Za-z_]\w*\s*=", text)
+            if first is None:
+                raise ModelError(f"{kit.library}: element {words[0]} of {name} has no parameters")
+            terms = text[:first.start()].split()
+            elements.append((keyword[0], [term.lower() for term in terms], _assignments(text[first.start():])))
+    scope = Scope(raw, kit.globals, where=f"{name} in {kit.library.name} corner {kit.corner}")
+    return scope, nodes, elements, models
+
+
+@dataclass
+class Resistor:
+    """Series elements of a resistor instance, each (ohm, tc1, tc2, tnom in C, behavioural)."""
+    elements: list
+    units: int
+
+    def resistance(self, temperature_c, simulator=False):
+        """Resistance (ohm); simulator drops the coefficients of behavioural elements, as ngspice does."""
+        total = 0.0
+        for ohm, tc1, tc2, tnom, behavioural in self.elements:
+            delta = temperature_c - tnom
+            factor = 1.0 if simulator and behavioural else 1 + tc1 * delta + tc2 * delta * delta
+            total += ohm * factor
+        return total / self.units
+
+
+def read_resistor(kit, width_um, length_um, units=1):
+    """Elements of a res_xhigh_po and the substrate capacitance (F) at each of its ends."""
+    scope, nodes, elements, models = _subckt_instance(kit, RESISTOR, {"w": width_um, "l": length_um,
+                                                                         "mult": units})
+    found = []
+    ends = {}
+    for keyword, terms, values in elements:
+        if keyword == "r":
+            expression = values.get("r")
+            if expression is None:
+                raise ModelError(f"{kit.library}: resistor element of {RESISTOR} without r =")
+            # the voltage and substrate factors are 1 at zero bias
+            behavioural = re.search(r"\bv\(", expression, re.I) is not None
+            ohm = scope.evaluate(re.sub(r"\bv\([^()]*\)", "0", expression, flags=re.I), "r")
+            if len(terms) > 2 and terms[2] not in models:
+                raise ModelError(f"{kit.library}: {RESISTOR} has no .model {terms[2]}")
+            card = models[terms[2]] if len(terms) > 2 else {}
+            coefficients = [scope.evaluate(card[key], key) if key in card else default
+                            for key, default in (("tc1", 0.0), ("tc2", 0.0), ("tnom", 27.0))]
+            found.append((terms[:2], (ohm, *coefficients, behavioural)))
+        elif keyword == "x" and terms[-1] == POLY_CAP:
+            capacitance = _capacitor_value(kit, POLY_CAP, {key: scope.evaluate(values[key], key)
+                                                           for key in ("w", "l")})
+            share = scope.evaluate(values.get("m", "1"), "m")
+            ends[terms[0]] = ends.get(terms[0], 0.0) + capacitance * share * units
+
+    # the elements must chain from the first terminal to the second
+    chain = []
+    at = nodes[0]
+    remaining = list(found)
+    while at != nodes[1]:
+        step = [item for item in remaining if at in item[0]]
+        if len(step) != 1:
+            raise ModelError(f"{kit.library}: the resistor elements of {RESISTOR} "
+                             f"do not chain {nodes[0]} to {nodes[1]}")
+        remaining.remove(step[0])
+        chain.append(step[0][1])
+        at = step[0][0][1] if step[0][0][0] == at else step[0][0][0]
+    if remaining:
+        raise ModelError(f"{kit.library}: {RESISTOR} has resistor elements off its chain")
+    return Resistor(chain, units), [ends.get(node, 0.0) for node in nodes[:2]]
+
+
+def _capacitor_value(kit, name, values):
+    scope, nodes, elements, _ = _subckt_instance(kit, name, values)
+    capacitors = [element for element in elements if element[0] == "c"]
+    if len(capacitors) != 1 or "c" not in capacitors[0][2]:
+        raise ModelError(f"{kit.library}: {name} holds {len(capacitors)} capacitors, expected one with c =")
+    return scope.evaluate(capacitors[0][2]["c"], "c")
+
+
+def read_mim(kit, width_um, length_um, units=1):
+    """Capacitance (F) of a cap_mim_m3_1 instance of units parallel units."""
+    return _capacitor_value(kit, MIM, {"w": width_um, "l": length_um, "mult": units}) * units
+
+
+# timing
+
+class Fet:
+    """A MOSFET of the monostable at zero source-bulk bias."""
+
+    def __init__(self, part, constants, temperature):
+        c = constants
+        self.part = part
+        self.c = c
+        self.count = part.count
+        self.rail = "VSS" if part.symbol == "nfet_01v8" else "VDD"
+        self.ut = K_B * temperature / Q_E
+        self.vt = c.vth0 + c.k3 * c.toxe * c.phis / (c.weff + c.w0) + c.kt1 * (temperature / c.tnom - 1)
+        xdep = math.sqrt(2 * EPS_SI * c.phis / (Q_E * c.ndep))
+        self.n = 1 + c.nfactor * EPS_SI / (xdep * c.cox)
+        self.beta = c.mobility * c.cox * c.weff / c.leff
+
+    def current(self, drive):
+        """Saturation current (A) at a gate drive |VGS| (V)."""
+        x = (drive - self.vt) / (2 * self.n * self.ut)
+        return self.count * 2 * self.n * self.beta * self.ut ** 2 * float(np.logaddexp(0.0, x)) ** 2
+
+    def gate(self):
+        return self.count * (self.c.cox * self.c.wcv * self.c.lcv + 2 * self.c.overlap)
+
+    def diffusion(self, pin, reverse):
+        c = self.c
+        area = self.part.sizes["ad" if pin == "D" else "as"] * 1e-12
+        perimeter = self.part.sizes["pd" if pin == "D" else "ps"] * 1e-6
+        side = perimeter - (c.wcj if c.permod == 1 else 0.0)
+        junction = sum(size * cj * (1 + reverse / pb) ** -m
+                       for size, (cj, m, pb) in zip((area, max(side, 0.0), c.wcj),
+                                                    (c.junction["area"], c.junction["side"], c.junction["gate"])))
+        return self.count * (junction + c.overlap)
+
+
+def _edge(fets, node, chain):
+    """Devices of one edge, checked from the node through each device to the rail."""
+    rails = {fets[name].rail for name, _ in chain if name in fets}
+    at = node
+    for name, gate in chain:
+        if name not in fets:
+            raise ModelError(f"monostable: no MOSFET named {name}")
+        nets = fets[name].part.nets
+        if nets["G"] != gate:
+            raise ModelError(f"{name}: gate is on {nets['G']}, expected {gate}")
+        if at not in (nets["D"], nets["S"]):
+            raise ModelError(f"{name}: neither diffusion is on {at}")
+        at = nets["S"] if nets["D"] == at else nets["D"]
+    rail = rails.pop() if len(rails) == 1 else None
+    if at != rail:
+        raise ModelError(f"{chain[-1][0]}: the edge of {node} ends on {at}, not on a rail of its own kind")
+    return [fets[name] for name, _ in chain]
+
+
+@dataclass
+class Timing:
+    resistance: float
+    resistance_simulator: float
+    resistance_coefficient: float
+    mim: float
+    load: float
+    capacitance: float
+    tau_s: float
+    thresholds: dict
+    stages: dict
+    phases: dict
+    tau_mono_s: float
+
+
+def check_conditions(corner, vdd, temperature_c):
+    if corner not in CORNERS:
+        raise ModelError(f"corner {corner!r} is not one of {', '.join(CORNERS)}")
+    for name, value in (("VDD", vdd), ("temperature", temperature_c)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{name} must be a finite number, not {value!r}")
+    if not TEMP_RANGE_C[0] <= temperature_c <= TEMP_RANGE_C[1]:
+        raise ModelError(f"temperature {temperature_c} C is outside {TEMP_RANGE_C[0]:g}..{TEMP_RANGE_C[1]:g} C")
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        raise ModelError(f"VDD {vdd} V is outside {VDD_RANGE[0]}..{VDD_RANGE[1]} V")
+
+
+def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schematic=MONOSTABLE,
+               limits=LIMITS, pdk_root=None, kit=None):
+    """R, C, time constant and retrigger period TAU_MONO of the monostable, with its phases.
+
+    simulator drops the temperature coefficient of the resistor body, as ngspice does.
+
+    - R and C are the kit's own expressions for the drawn W and L at the corner's R and C
+      setting. The resistor's voltage and substrate factors are taken at zero bias (about
+      0.1 % over the ramp of T), and each element has its tc1 and tc2 about tnom.
+    - T carries the MiM, its end of the resistor's substrate capacitance, every gate on it and
+      the drain of MR, so tau = R C_T and T(t) = VDD (1 - exp(-t / tau)) from DRV rising.
+    - Every gate adds Cox Wcv Lcv and the overlap of both edges, as in strong inversion, which
+      overstates the depleted NMOS gates on T. Every diffusion adds its junction at a reverse
+      bias of VDD / 2 and the overlap of its edge.
+    - Drain currents are the EKV interpolation in saturation at zero source-bulk bias,
+      I = 2 n mu Cox (Weff / Leff) UT^2 ln^2(1 + exp((VGS - VT) / (2 n UT))), with
+      VT = vth0 + the k3 narrow-width term + kt1 (T / Tnom - 1) and n from nfactor. Mobility
+      degradation, velocity saturation, DIBL and the body effect in stacks are dropped.
+    - A detector switches where its NMOS and PMOS currents are equal with T on both gates.
+      From there the difference of the two currents, both in saturation, is integrated over
+      the ramp of T until it has moved C_out VDD / 2 on the detector's output.
+    - Every other edge is a step: its node capacitance times VDD / 2 over the on current of its
+      drive, a series stack passing 1 / sum(1 / I) of its devices' currents. The skewed delay
+      (D1N, D2P) is two such edges.
+    - MR resets T from its level when RDb rises to the threshold of detector R at MR's on
+      current, and the resistor's current is neglected against it.
+    - PHI1, PHI2 and CNT carry only the cell's own devices."""
+    vdd = CORNERS.get(corner, (None, None))[0] if vdd is None else vdd
+    temperature_c = CORNERS.get(corner, (None, None))[1] if temperature_c is None else temperature_c
+    check_conditions(corner, vdd, temperature_c)
+    settings = corner_settings(limits)
+    if corner not in settings:
+        raise ModelError(f"{limits}: no corner {corner}")
+    parts = read_monostable(schematic)
+    library = read_kit(corner, pdk_root, kit, settings[corner]["res"], settings[corner]["cap"])
+    temperature = temperature_c + KELVIN
+
+    resistor_part = parts[TIMING_RESISTOR]
+    resistor, ends = read_resistor(library, resistor_part.sizes["W"], resistor_part.sizes["L"],
+                                   resistor_part.count)
+    capacitor_part = parts[TIMING_CAPACITOR]
+    mim = read_mim(library, capacitor_part.sizes["W"], capacitor_part.sizes["L"], capacitor_part.count)
+    passives = {TIMING_NODE: mim}
+    for pin, capacitance in zip(PARTS["res_xhigh_po"], ends):
+        net = resistor_part.nets[pin]
+        passives[net] = passives.get(net, 0.0) + capacitance
+
+    constants = {}
+    fets = {}
+    for name, part in parts.items():
+        if part.symbol not in ("nfet_01v8", "pfet_01v8"):
+            continue
+        device = NFET if part.symbol == "nfet_01v8" else MODEL_NAME
+        key = (device, part.sizes["W"], part.sizes["L"])
+        if key not in constants:
+            constants[key] = device_constants(library, part.sizes["W"], part.sizes["L"], temperature, device)
+        fets[name] = Fet(part, constants[key], temperature)
+
+    def node(net):
+        total = passives.get(net, 0.0)
+        for fet in fets.values():
+            if fet.part.nets["G"] == net:
+                total += fet.gate()
+            for pin in ("D", "S"):
+                if fet.part.nets[pin] == net:
+                    total += fet.diffusion(pin, vdd / 2)
+        return total
+
+    def on_current(devices):
+        return 1.0 / sum(1.0 / fet.current(vdd) for fet in devices)
+
+    stages = {}
+    for name, (net, chain) in EDGES.items():
+        stages[name] = node(net) * vdd / 2 / on_current(_edge(fets, net, chain))
+
+    # ramp of T
+    r_simulator = resistor.resistance(temperature_c, simulator=True)
+    r_coefficient = resistor.resistance(temperature_c)
+    resistance = r_simulator if simulator else r_coefficient
+    capacitance = node(TIMING_NODE)
+    tau = resistance * capacitance
+
+    thresholds = {}
+    detectors = {}
+    for label, (output, low, high) in DETECTORS.items():
+        n, p = _edge(fets, output, ((low, TIMING_NODE),))[0], _edge(fets, output, ((high, TIMING_NODE),))[0]
+
+        def excess(v, n=n, p=p):
+            return n.current(v) - p.current(vdd - v)
+
+        if not excess(0.0) < 0.0 < excess(vdd):
+            raise ModelError(f"detector {label} ({low}, {high}) does not switch between 0 and VDD")
+        thresholds[label] = brentq(excess, 0.0, vdd, xtol=1e-9)
+        detectors[label] = (n, p, node(output))
+    if not thresholds["A"] < thresholds["B"]:
+        raise ModelError(f"detector A switches at {thresholds['A']:.3f} V, not below detector B "
+                         f"at {thresholds['B']:.3f} V, so the transfer never starts")
+
+    for label in ("A", "B"):
+        stages[f"T to V_{label}"] = tau * math.log(vdd / (vdd - thresholds[label]))
+        stages[f"detector {label}"] = _detector_delay(*detectors[label], thresholds[label], tau, vdd)
+
+    # reset of T by MR
+    switch = _edge(fets, TIMING_NODE, (RESET_SWITCH,))[0]
+    late = stages["detector B"] + stages["X rises"] + stages["RUN falls"] + stages["RDb rises"]
+    peak = vdd - (vdd - thresholds["B"]) * math.exp(-late / tau)
+    if not peak > thresholds["R"]:
+        raise ModelError(f"detector R switches at {thresholds['R']:.3f} V, above the peak of T at {peak:.3f} V")
+    stages["T reset"] = capacitance * (peak - thresholds["R"]) / switch.current(vdd)
+
+    tau_mono = sum(stages[name] for name in LOOP)
+    phases = {name: sum(stages[item] for item in later) - sum(stages[item] for item in earlier)
+              for name, (later, earlier) in PHASES.items()}
+    phases["gap"] = tau_mono - sum(phases.values())
+    return Timing(
+        resistance=resistance, resistance_simulator=r_simulator, resistance_coefficient=r_coefficient,
+        mim=mim, load=capacitance - mim, capacitance=capacitance, tau_s=tau, thresholds=thresholds,
+        stages=stages, phases=phases, tau_mono_s=tau_mono,
+    )
+
+
+def _detector_delay(n, p, load, level, tau, vdd):
+    """Time from T crossing a detector's threshold until its output has moved VDD / 2."""
+    need = load * vdd / 2
+
+    def rate(t, _):
+        v = vdd - (vdd - level) * math.exp(-t / tau)
+        return [n.current(v) - p.current(vdd - v)]
+
+    def reached(_, charge):
+        return charge[0] - need
+
+    reached.terminal = True
+    reached.direction = 1
+    result = solve_ivp(rate, (0.0, 20 * tau), [0.0], events=reached, method="RK45",
+                       rtol=1e-9, atol=need * 1e-9, max_step=tau / 100)
+    if not result.t_events[0].size:
+        raise ModelError(f"the detector output does not move VDD / 2 within 20 tau of T crossing {level:.3f} V")
+    return float(result.t_events[0][0])
+
+
+@dataclass
+class Saturation:
+    q0_e: float
+    tau_mono_s: float
+    current_a: float
+
+
+def saturation(corner="tt", vdd=None, temperature_c=None, simulator=False, monostable_schematic=MONOSTABLE,
+               injector_schematic=SCHEMATIC, bench=BENCH, limits=LIMITS, pdk_root=None, kit=None):
+    """Saturation current Q0 / TAU_MONO of eq. (7), Q0 at the monostable's spill and transfer."""
+    timing = monostable(corner, vdd, temperature_c, simulator, monostable_schematic, limits, pdk_root, kit)
+    result = packet(corner, vdd=vdd, temperature_c=temperature_c, spill_s=timing.phases["spill"],
+                    transfer_s=timing.phases["transfer"], schematic=injector_schematic,
+                    pdk_root=pdk_root, kit=kit, bench=bench)
+    return Saturation(result.q0_e, timing.tau_mono_s, result.q0_e * Q_E / timing.tau_mono_s)
+
+
+def monostable_report(schematic=MONOSTABLE, injector=SCHEMATIC, bench=BENCH, limits=LIMITS, pdk_root=None,
+                      kit=None):
+    """Tables of the monostable at each corner's own temperature and at -40 and 85 C."""
+    conditions = [(corner, temperature) for corner, (_, own) in CORNERS.items()
+                  for temperature in dict.fromkeys((own, -40.0, 85.0))]
+    element = ["| corner | temperature (C) | VDD (V) | R sim (kohm) | R (kohm) | C_MiM (fF) | C_T (fF) "
+               "| tau sim (ns) | tau (ns) | TAU_MONO sim (ns) | TAU_MONO (ns) | V_A, V_B, V_R (V) |",
+               "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    phases = ["| corner | temperature (C) | resistor | fill (ns) | spill (ns) | transfer (ns) | gap (ns) "
+              "| TAU_MONO (ns) | Q0 (e) | I_sat (nA) |",
+              "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner, temperature in conditions:
+        vdd = CORNERS[corner][0]
+        views = {}
+        for simulator in (True, False):
+            timing = monostable(corner, vdd, temperature, simulator, schematic, limits, pdk_root, kit)
+            result = saturation(corner, vdd, temperature, simulator, schematic, injector, bench, limits,
+                                pdk_root, kit)
+            views[simulator] = timing
+            view = "sim" if simulator else "with tc"
+            widths = " | ".join(f"{timing.phases[name] * 1e9:.2f}" for name in ("fill", "spill", "transfer", "gap"))
+            phases.append(f"| {corner} | {temperature:g} | {view} | {widths} | {timing.tau_mono_s * 1e9:.2f} "
+                          f"| {result.q0_e:.0f} | {result.current_a * 1e9:.2f} |")
+        sim, physical = views[True], views[False]
+        levels = ", ".join(f"{sim.thresholds[label]:.3f}" for label in ("A", "B", "R"))
+        element.append(
+            f"| {corner} | {temperature:g} | {vdd:.2f} | {sim.resistance / 1e3:.1f} | {physical.resistance / 1e3:.1f} "
+            f"| {sim.mim * 1e15:.2f} | {sim.capacitance * 1e15:.2f} | {sim.tau_s * 1e9:.2f} "
+            f"| {physical.tau_s * 1e9:.2f} | {sim.tau_mono_s * 1e9:.2f} | {physical.tau_mono_s * 1e9:.2f} | {levels} |")
+    return (["Monostable hand model. The sim columns drop the temperature coefficient of the resistor body, "
+             "as ngspice does.", ""] + element + [""] + phases)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Hand model of the injector packet Q0 and the pixel period.")
+    parser = argparse.ArgumentParser(description="Hand model of the injector packet Q0, the pixel period "
+                                                 "and the monostable's retrigger period.")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--vb1", type=float, help="T1 gate (V), the bench's by default")
     parser.add_argument("--vb2", type=float, help="T2 gate (V), the bench's by default")
@@ -803,7 +1319,21 @@ def main(argv=None):
     parser.add_argument("--bench", default=str(BENCH), help="bench whose .param line gives the biases")
     parser.add_argument("--pdk-root", help="kit root, $PDK_ROOT by default")
     parser.add_argument("--kit", help="kit name, $PDK by default")
+    parser.add_argument("--monostable", action="store_true",
+                        help="print R, C, tau, TAU_MONO and the saturation current at every corner and at -40 and 85 C")
+    parser.add_argument("--monostable-schematic", default=str(MONOSTABLE))
+    parser.add_argument("--limits", default=str(LIMITS), help="locked limits that give the corners' R and C settings")
     args = parser.parse_args(argv)
+
+    if args.monostable:
+        try:
+            lines = monostable_report(args.monostable_schematic, args.schematic, args.bench, args.limits,
+                                      args.pdk_root, args.kit)
+        except ModelError as error:
+            print(f"model: {error}", file=sys.stderr)
+            return 2
+        print("\n".join(lines))
+        return 0
 
     try:
         biases = bench_biases(args.bench) if None in (args.vb1, args.vb2, args.vint) else {}
