@@ -16,7 +16,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - The packet was set by the phase durations rather than by eq. (5). With VB1 - VB2 = 0.1 V and T1 shorter than T2, a spill from 8 to 20 ns moved Q0 by 38 %, and Q0 reached 3483 e at tt and 3763 e at ss, above 2800 e.
      - high
      - T1, T2 and T3 have equal gate lengths, VB1 - VB2 is about 0.2 V or less with T2 near minimum area, and spill and transfer are to be cut from one timing element. The hand model carries the subthreshold terms of spill and transfer.
-     - Injector bench (packet with spill and transfer halved and doubled, rows inj_phases_halved and inj_phases_doubled, at every corner); tests/test_model.py. The monostable bench comparing isolated and retriggered phase widths belongs to the monostable (roadmap:monostable).
+     - Injector bench (packet with spill and transfer halved and doubled, rows inj_phases_halved and inj_phases_doubled, at every corner); tests/test_model.py. The monostable cuts spill and transfer from one RC ramp, and its bench compares the widths of an isolated and a retriggered cycle (row mono_width_match) and the packet of each with the injector driven by it (row mono_packet_match), at every corner.
    * - 2
      - ngspice's default gmin (1e-12 S on every junction) feeds about 1.5 pA into INT, so q0_deviation fails at 50 pA and period_match at 5 pA. With gmin at 1e-15 S the junctions still leak 0.23 to 0.30 pA each at 85 C.
      - high
@@ -36,7 +36,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - A stuck pixel or a short record crashes the measurement, which signoff counts as no catch, and one fault entry cannot name two rows.
      - medium
      - Fixed stop times from the hand model, counts printed, failing values printed in place of a crash, and the wrong-edge fault names spec:q0_range.
-     - The injector bench prints its packet counts and a failing packet when a search fails. Tests of the measure module and the wrong-edge fault come with those parts (roadmap:measure_module, roadmap:fault_wrong_edge).
+     - The injector and monostable benches print their counts and failing values when a search fails, and tests/test_monostable_bench.py plants a cell that never starts. The wrong-edge fault tests/faults/monostable_wrong_edge.patch is caught by the monostable's row mono_edge and enters again for spec:q0_range with the pixel's q0 bench. Tests of the measure module come with it (roadmap:measure_module).
    * - 6
      - A 1/0.15 um pfet_01v8 leaks 28 nA at ff, 85 C and 1.62 V, so nine such devices break supply_current.
      - medium
@@ -51,7 +51,7 @@ The plan of the pixel was reviewed against the specification before any block wa
      - ngspice drops the temperature coefficient of res_xhigh_po, so TAU_MONO at -40 C is about 17 % longer than simulated.
      - medium
      - TAU_MONO at most 34 ns simulated at every corner, and the hand model carries the coefficient.
-     - Monostable bench and the hand model's TAU_MONO (roadmap:monostable, roadmap:model_tau_mono).
+     - Monostable bench (row mono_tau at every corner, R and C printed at each) and the hand model's TAU_MONO with the coefficient at -40 and 85 C (tests/test_model.py).
    * - 9
      - A half-strength reference port on a lightly loaded line swings faster than a column reading a 1.
      - medium
@@ -167,8 +167,8 @@ The read-out pattern set holds 12 patterns, of which 10 are distinct, because th
    * - 22
      - PD raised while PHI2 is low (6 of every 30 ns in a burst) would cut the transfer short and leave a runt pulse on CNT.
      - medium
-     - A cycle that has started completes, and PD holds the monostable at rest only between cycles.
-     - Wakeup bench with the PD edge swept over fill, spill and transfer, printing the shortest CNT pulse (roadmap:wakeup_second_frame, roadmap:monostable).
+     - A cycle that has started completes. CLAMP holds FIRE low, which is the monostable's only start condition, and the monostable's own rest input PD, which clears a running cycle, is tied low in the pixel.
+     - Wakeup bench with the PD edge swept over fill, spill and transfer, printing the shortest CNT pulse (roadmap:wakeup_second_frame). The monostable's row mono_pd_rest checks its rest input.
    * - 23
      - With two releases the wakeup bench yields two values of t_wake_us and first_period_err_pct.
      - low
