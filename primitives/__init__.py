@@ -4,3 +4,4 @@ from .rules import LAYERS, MIN_WIDTH, RULES
 from .place import drawn, place
 from .trigger import trigger_inverter
 from .taps import tap_row
+from .logic import inverter, nand, nor, switch

@@ -77,6 +77,32 @@ TRIGGERS = {
 PORTS.update({name: ("IN", "OUT", "VBP", "VBN", *(("FB",) if spec["feedback"] else ()), "VDD", "VSS")
               for name, spec in TRIGGERS.items()})
 
+# static gates, each in its own frame between a VSS rail and a VDD rail: the monostable's sizes, a long
+# nfet under two pfet fingers, a long pfet over a wide nfet, and a row of abutted gates in one frame
+LOGIC = {
+    "logic_inv": {"kind": "inverter", "nfet": (0.42, 0.15), "pfet": (0.84, 0.25)},
+    "logic_inv_long_n": {"kind": "inverter", "nfet": (0.42, 5.8), "pfet": (0.63, 0.25, 2)},
+    "logic_inv_long_p": {"kind": "inverter", "nfet": (0.84, 0.15), "pfet": (0.42, 4.0)},
+    "logic_nand2": {"kind": "nand", "inputs": 2, "nfet": (0.42, 0.15), "pfet": (0.84, 0.25)},
+    "logic_nand3": {"kind": "nand", "inputs": 3, "nfet": (0.42, 0.15), "pfet": (0.84, 0.25)},
+    "logic_nor2": {"kind": "nor", "inputs": 2, "nfet": (0.42, 0.15), "pfet": (0.84, 0.25)},
+    "logic_switch": {"kind": "switch", "nfet": (0.63, 0.15), "fingers": 2},
+}
+LOGIC_ROW = {"logic_row": {"room": (0.84, 0.84), "gates": ("logic_inv", "logic_nand3", "logic_nor2", "logic_switch",
+                                                         "logic_inv_long_p")}}
+INPUT_NAMES = "ABC"
+
+
+def logic_ports(spec, suffix=""):
+    count = 1 if spec["kind"] in ("inverter", "switch") else spec["inputs"]
+    output = "D" if spec["kind"] == "switch" else "Y"
+    return tuple(name + suffix for name in INPUT_NAMES[:count]) + (output + suffix,)
+
+
+PORTS.update({name: (*logic_ports(spec), "VDD", "VSS") for name, spec in LOGIC.items()})
+PORTS.update({name: (*(port for k, gate in enumerate(spec["gates"]) for port in logic_ports(LOGIC[gate], str(k + 1))),
+                     "VDD", "VSS") for name, spec in LOGIC_ROW.items()})
+
 CELLS = tuple(PORTS)
 
 

@@ -10,8 +10,8 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets  # noqa: E402
 from primitives import RULES, Cell, LayoutError, guard_ring, mosfet, write_gds  # noqa: E402
 from primitives import diode_pair, matched_pair, mirror  # noqa: E402
-from grid import DIODES, TRIGGERS  # noqa: E402
-from primitives import tap_row, trigger_inverter  # noqa: E402
+from grid import DIODES, LOGIC, LOGIC_ROW, TRIGGERS  # noqa: E402
+from primitives import inverter, nand, nor, switch, tap_row, trigger_inverter  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, via_nm  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 from blocks.injector.layout import draw as draw_injector  # noqa: E402
@@ -167,6 +167,37 @@ def draw_trigger(name):
     return cell
 
 
+def logic_gate(cell, spec, room=None, x=0.0):
+    kind = spec["kind"]
+    if kind == "inverter":
+        return inverter(cell, spec["nfet"], spec["pfet"], room, x=x)
+    if kind == "switch":
+        return switch(cell, spec["nfet"], spec["fingers"], room, x=x)
+    return (nand if kind == "nand" else nor)(cell, spec["inputs"], spec["nfet"], spec["pfet"], room, x=x)
+
+
+def draw_logic(name):
+    cell = Cell(name)
+    gate = logic_gate(cell, LOGIC[name])
+    for port, box in zip(PORTS[name], [*gate["inputs"], gate["output"], gate["vdd"], gate["vss"]]):
+        cell.label(port, "metal1", box, port=True)
+    return cell
+
+
+def draw_logic_row(name):
+    """gates abutted left to right in one frame, sharing the rails"""
+    spec = LOGIC_ROW[name]
+    cell = Cell(name)
+    x, pins = 0.0, []
+    for gate_name in spec["gates"]:
+        gate = logic_gate(cell, LOGIC[gate_name], spec["room"], x)
+        pins += [*gate["inputs"], gate["output"]]
+        x = gate["bbox"][2]
+    for port, box in zip(PORTS[name], [*pins, gate["vdd"], gate["vss"]]):
+        cell.label(port, "metal1", box, port=True)
+    return cell
+
+
 def labels(cell, name, boxes):
     for port in PORTS[name]:
         cell.label(port, "metal1", to_um(boxes[port]), port=True)
@@ -183,6 +214,10 @@ def draw(name):
         return draw_matched(name)
     if name in TRIGGERS:
         return draw_trigger(name)
+    if name in LOGIC:
+        return draw_logic(name)
+    if name in LOGIC_ROW:
+        return draw_logic_row(name)
     raise LayoutError(f"no test cell {name!r}")
 
 

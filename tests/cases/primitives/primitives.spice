@@ -229,3 +229,66 @@ XNL2 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 XNL3 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 XNL4 n VBN VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42
 .ends
+
+.subckt logic_inv A Y VDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+.ends
+
+.subckt logic_inv_long_n A Y VDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=5.8 W=0.42
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.63
+XP2 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.63
+.ends
+
+.subckt logic_inv_long_p A Y VDD VSS
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42
+.ends
+
+.subckt logic_nand2 A B Y VDD VSS
+XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+.ends
+
+.subckt logic_nand3 A B C Y VDD VSS
+XN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XP1 Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP2 Y B VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP3 Y C VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+.ends
+
+.subckt logic_nor2 A B Y VDD VSS
+XP1 Y A p1 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP2 p1 B VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+
+.subckt logic_switch A D VDD VSS
+XN1 D A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.63
+XN2 D A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.63
+.ends
+
+.subckt logic_row A1 Y1 A2 B2 C2 Y2 A3 B3 Y3 A4 D4 A5 Y5 VDD VSS
+XN11 Y1 A1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XP11 Y1 A1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XN12 Y2 A2 n12 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN22 n12 B2 n22 VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN32 n22 C2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XP12 Y2 A2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP22 Y2 B2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP32 Y2 C2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP13 Y3 A3 p13 VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XP23 p13 B3 VDD VDD sky130_fd_pr__pfet_01v8 L=0.25 W=0.84
+XN13 Y3 A3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN23 Y3 B3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+XN14 D4 A4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.63
+XN24 D4 A4 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.63
+XN15 Y5 A5 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84
+XP15 Y5 A5 VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=0.42
+.ends

@@ -5,7 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
-from grid import DIODES, TRIGGERS  # noqa: E402
+from grid import DIODES, LOGIC, LOGIC_ROW, TRIGGERS, logic_ports  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -72,6 +72,28 @@ def trigger_lines(spec):
     return lines
 
 
+def logic_lines(spec, suffix=""):
+    """one device for each finger; series stacks written from the output"""
+    pins = logic_ports(spec, suffix)
+    *inputs, out = pins
+    nfet, pfet = ("nfet_01v8", *spec["nfet"][:2]), ("pfet_01v8", *spec.get("pfet", (0, 0))[:2])
+    kind = spec["kind"]
+    if kind == "switch":
+        return [device(f"N{k + 1}{suffix}", out, inputs[0], "VSS", "VSS", *nfet) for k in range(spec["fingers"])]
+    if kind == "inverter":
+        counts = [size[2] if len(size) == 3 else 1 for size in (spec["nfet"], spec["pfet"])]
+        return ([device(f"N{k + 1}{suffix}", out, inputs[0], "VSS", "VSS", *nfet) for k in range(counts[0])]
+                + [device(f"P{k + 1}{suffix}", out, inputs[0], "VDD", "VDD", *pfet) for k in range(counts[1])])
+    series, parallel = (("N", "VSS", nfet), ("P", "VDD", pfet))[::1 if kind == "nand" else -1]
+    lines = []
+    nodes = [out] + [f"{series[0].lower()}{k + 1}{suffix}" for k in range(len(inputs) - 1)] + [series[1]]
+    for k, gate in enumerate(inputs):
+        lines.append(device(f"{series[0]}{k + 1}{suffix}", nodes[k], gate, nodes[k + 1], series[1], *series[2]))
+    for k, gate in enumerate(inputs):
+        lines.append(device(f"{parallel[0]}{k + 1}{suffix}", out, gate, parallel[1], parallel[1], *parallel[2]))
+    return lines
+
+
 def text():
     lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
     for name, ports in PORTS.items():
@@ -88,6 +110,11 @@ def text():
             lines += diode_lines(DIODES[name])
         elif name in TRIGGERS:
             lines += trigger_lines(TRIGGERS[name])
+        elif name in LOGIC:
+            lines += logic_lines(LOGIC[name])
+        elif name in LOGIC_ROW:
+            for k, gate in enumerate(LOGIC_ROW[name]["gates"]):
+                lines += logic_lines(LOGIC[gate], str(k + 1))
         else:
             raise ValueError(f"no schematic for test cell {name}")
         lines += [".ends", ""]
