@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 CELLS := injector comparator
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/monostable.gds
 CONFIGS := signoff/pixel.toml signoff/primitives.toml
 
 .PHONY: all build netlists layouts signoff test pytest model clean
@@ -42,6 +42,9 @@ build/gds/injector.gds: blocks/injector/layout.py $(wildcard primitives/*.py)
 
 build/gds/comparator.gds: blocks/comparator/layout.py $(wildcard primitives/*.py)
 	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/comparator/layout.py
+
+build/gds/monostable.gds: blocks/monostable/layout.py $(wildcard primitives/*.py)
+	PYTHONPATH=$(CURDIR) $(PYTHON) blocks/monostable/layout.py
 
 # test cells of the primitives, one GDS each
 build/primitives/.done: $(wildcard tests/cases/primitives/*.py) $(wildcard primitives/*.py) blocks/injector/layout.py
