@@ -5,7 +5,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 
 from grid import MIRRORS, MOSFETS, PAIRS, PORTS, SIDE_TAPS, STRIPS, diffusion_nets, mirror_nets  # noqa: E402
-from grid import DIODES, LOGIC, LOGIC_ROW, TRIGGERS, logic_ports  # noqa: E402
+from grid import DIODES, LOGIC, LOGIC_ROW, MIMS, RESISTORS, TRIGGERS, logic_ports  # noqa: E402
 
 OUTPUT = HERE / "primitives.spice"
 MODEL = "sky130_fd_pr__{}"
@@ -94,6 +94,15 @@ def logic_lines(spec, suffix=""):
     return lines
 
 
+def resistor_lines(spec):
+    return [f"XR1 R0 R1 VSS {MODEL.format('res_xhigh_po')} W={spec['width']:g} L={spec['length']:g}"]
+
+
+def mim_lines(spec):
+    units = spec["columns"] * spec["rows"]
+    return [f"XC1 TOP BOT {MODEL.format('cap_mim_m3_1')} W={spec['width']:g} L={spec['length']:g} m={units}"]
+
+
 def text():
     lines = ["* test cells of the layout primitives, written by schematic.py from grid.py", ""]
     for name, ports in PORTS.items():
@@ -115,6 +124,10 @@ def text():
         elif name in LOGIC_ROW:
             for k, gate in enumerate(LOGIC_ROW[name]["gates"]):
                 lines += logic_lines(LOGIC[gate], str(k + 1))
+        elif name in RESISTORS:
+            lines += resistor_lines(RESISTORS[name])
+        elif name in MIMS:
+            lines += mim_lines(MIMS[name])
         else:
             raise ValueError(f"no schematic for test cell {name}")
         lines += [".ends", ""]
