@@ -4,7 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import Cell, LayoutError, drawn, inverter, layout_main, nand, nor, place, switch  # noqa: E402
+from primitives import Cell, LayoutError, drawn, inverter, layout_main, mim_array, nand, nor, place, switch  # noqa: E402
+from primitives import xhigh_resistor  # noqa: E402
 from primitives.devices import VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
@@ -26,26 +27,26 @@ ROOM = (0.84, 0.84)
 # gates by row, left to right: name, kind, sizes, input nets (a stack's from the output), output net, and
 # whether the gate is mirrored so that its output lies at its right end
 ROW_A = (
+    ("xd", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
     ("xmr", "switch", ((0.63, 0.15), 2), ("RDb",), "T", False),
-    ("xmr_ready", "inverter", ((0.84, 0.15), (0.42, 0.5)), ("T",), "READY", True),
+    ("xmr_ready", "inverter", ((0.84, 0.15), (0.42, 0.5)), ("T",), "READY", False),
     ("xma", "inverter", ((0.42, 1.0), (0.42, 1.0)), ("T",), "DAb", False),
     ("xmb", "inverter", ((0.42, DETECTOR_LENGTH), (0.63, 0.25, 2)), ("T",), "DBb", False),
-    ("xp", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", True),
-    ("xr", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
-    ("xd1", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", True),
+    ("xf", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", True),
+    ("xd1", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", False),
+    ("xo", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", True),
 )
 ROW_B = (
-    ("xd", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
-    ("xs", "nand", (3, LOGIC_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", True),
+    ("xs", "nand", (3, LOGIC_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", False),
+    ("xi", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", False),
+    ("xb", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", True),
     ("xy", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", True),
-    ("xc", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", False),
+    ("xp", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", False),
     ("xt", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
+    ("xc", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", True),
     ("xx", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", True),
     ("xl", "nand", (2, LOGIC_N, LOGIC_P), ("Sb", "X"), "RUN", True),
-    ("xb", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", False),
-    ("xi", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", True),
-    ("xf", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", False),
-    ("xo", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", False),
+    ("xr", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
     ("xd2", "inverter", ((0.84, 0.15), (0.42, 4.0)), ("D1",), "D2", False),
 )
 KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
@@ -61,8 +62,8 @@ STUB = 140  # met2.1
 PIN_PITCH = VIA + SPACE
 FREE_LEVELS = (3, 4)
 PAD = 290
-STRAP_SPACE = 400
-RESISTOR_SPACE = 1000
+EDGE = rule("difftap.3") // 2
+MAX_LEGS = 40
 
 
 def nm(box):
@@ -118,7 +119,7 @@ def place_row(lay, row, x, y):
 
 
 def spans_of(nets, half):
-    return {net: (min(x for x, _ in found) - half, max(x for x, _ in found) + half) for net, found in nets.items()}
+    return {net: (min(p[0] for p in found) - half, max(p[0] for p in found) + half) for net, found in nets.items()}
 
 
 def left_edge(nets, spans, below, limit=None):
@@ -140,33 +141,37 @@ def left_edge(nets, spans, below, limit=None):
     return tracks, track
 
 
-def free_side(pins, levels, reserved):
-    """metal2 tracks on the side of a row away from the channel, for nets whose pins are all in that row;
-    a net whose stub would cross another's track takes a track nearer the pins. Nets in a cycle and nets
-    past the last level are returned for the channel."""
+def free_side(points, levels, reserved):
+    """metal2 tracks on the side of a row away from the channel, level 0 nearest the pins, for nets
+    whose pins are all in that row. points[net] holds (x, "pin") for a pin and (x, "far") for a stub
+    that leaves the track away from the row. A pin inside another net's span puts its net nearer the
+    pins, a far stub farther. Nets in a cycle and nets past the last level are returned for the
+    channel; a reserved net that finds no track is an error."""
     half = VIA // 2
-    spans = spans_of(pins, half)
-    crossing = {net: set() for net in pins}
-    for a, found in pins.items():
-        for b in pins:
-            if a != b and any(x + half + SPACE > spans[b][0] and x - half - SPACE < spans[b][1] for x, _ in found):
-                crossing[b].add(a)
+    spans = spans_of(points, half)
+    below = {net: set() for net in points}
+    for a, found in points.items():
+        for b in points:
+            for x, kind in found:
+                if a != b and x + half + SPACE > spans[b][0] and x - half - SPACE < spans[b][1]:
+                    if kind == "pin":
+                        below[b].add(a)
+                    else:
+                        below[a].add(b)
 
-    # cycles: the longer of two nets that cross each other goes to the channel
-    nets = set(pins)
-    for a in sorted(pins, key=lambda net: spans[net][0] - spans[net][1]):
-        if a in nets and any(a in crossing[b] and b in crossing[a] for b in nets if b != a):
-            if a not in reserved:
-                nets.discard(a)
-    below = {net: crossing[net] & nets for net in nets}
+    # the longer of two nets that bind each other goes to the channel
+    nets = set(points)
+    for a in sorted(points, key=lambda net: spans[net][0] - spans[net][1]):
+        if a in nets and a not in reserved and any(a in below[b] and b in below[a] for b in nets if b != a):
+            nets.discard(a)
     try:
-        tracks, _ = left_edge(nets, spans, below, levels)
+        tracks, _ = left_edge(nets, spans, {net: below[net] & nets for net in nets}, levels)
     except LayoutError:
         tracks = {}
-    missing = nets - set(tracks)
-    if missing & set(reserved):
-        raise LayoutError(f"no free-side track for {', '.join(sorted(missing & set(reserved)))}")
-    return tracks, spans, sorted(set(pins) - set(tracks))
+    missing = sorted(set(reserved) - set(tracks))
+    if missing:
+        raise LayoutError(f"no free-side track for {', '.join(missing)}")
+    return tracks, spans, sorted(set(points) - set(tracks))
 
 
 def channel(pins):
@@ -184,24 +189,25 @@ def channel(pins):
     return tracks, count, spans
 
 
-def route(upper, lower, extra):
-    """free sides first, the channel for the rest; extra adds points (x) to the local nets"""
+def route(upper, lower, far):
+    """free sides first, the channel for the rest; far[net] lists (x, side) of stubs that leave a free
+    side's track away from the rows"""
     by_net = {}
     for side, group in (("upper", upper), ("lower", lower)):
         for x, net, _ in group:
-            by_net.setdefault(net, []).append((x, side))
-    for net, points in extra.items():
-        by_net.setdefault(net, []).extend(points)
-    single = {net: found for net, found in by_net.items() if len(found) > 1}
-    sides = {}
-    rest = {}
+            by_net.setdefault(net, []).append((x, side, "pin"))
+    for net, found in far.items():
+        by_net.setdefault(net, []).extend((x, side, "far") for x, side in found)
+    routed = {net: found for net, found in by_net.items() if len(found) > 1}
+    sides, rest = {}, {}
     for side, levels in (("upper", FREE_LEVELS[0]), ("lower", FREE_LEVELS[1])):
-        own = {net: found for net, found in single.items() if {s for _, s in found} == {side}}
-        reserved = [net for net in LOCAL if net in own]
-        sides[side] = free_side(own, levels, reserved)
+        own = {net: [(x, kind) for x, _, kind in found] for net, found in routed.items()
+               if {s for _, s, _ in found} == {side}}
+        sides[side] = free_side(own, levels, [net for net in LOCAL if net in own])
         for net in sides[side][2]:
-            rest[net] = own[net]
-    rest.update({net: found for net, found in single.items() if len({s for _, s in found}) > 1})
+            rest[net] = [(x, s) for x, s, kind in routed[net] if kind == "pin"]
+    rest.update({net: [(x, s) for x, s, _ in found] for net, found in routed.items()
+                 if len({s for _, s, _ in found}) > 1})
     return sides, channel(rest)
 
 
@@ -261,41 +267,102 @@ def draw_free_side(lay, pins, tracks, spans, sign):
     return boxes
 
 
+def resistor_legs(height):
+    """the fewest even legs, heads together at one end, whose serpentine is no taller than height"""
+    for legs in range(2, MAX_LEGS + 1, 2):
+        probe = drawn(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs)[1]
+        if to_nm(probe["bbox"][3]) <= height:
+            return legs, nm(probe["bbox"])
+    raise LayoutError(f"a {RESISTOR_LENGTH} um resistor needs more than {MAX_LEGS} legs to fit {height / 1000} um")
+
+
+def place_array(lay, top, span, pins, free, level):
+    """the MiM array turned half round under top, so that both via2 landings lie on its upper edge: the
+    top plate's pad over T's track, the bottom plate's pad where a metal2 drop to row A's VSS rail passes
+    no pin and no free-side track. Returns the two pads."""
+    probe = {key: nm(value) for key, value in drawn(mim_array, MIM_UNIT, MIM_UNIT, 2, 1)[1].items()
+             if key in ("top", "bottom", "bbox")}
+    width, height = probe["bbox"][2], probe["bbox"][3]
+
+    def turned(box, x):
+        return (x + width - box[2], top - box[3], x + width - box[0], top - box[1])
+
+    for x in range(span[0], span[1], 10):
+        plate, ground = turned(probe["top"], x), turned(probe["bottom"], x)
+        if plate[0] < span[0] or plate[2] > span[1]:
+            continue
+        middle = (ground[0] + ground[2]) // 2
+        if any(abs(middle - pin) < (ground[2] - ground[0]) // 2 + SPACE + VIA // 2 for pin in pins):
+            continue
+        if any(a - SPACE < ground[2] and ground[0] < b + SPACE for a, b, _ in free):
+            continue
+        if any(a - SPACE < plate[2] and plate[0] < b + SPACE and track > level for a, b, track in free):
+            continue
+        pads = lay.put(mim_array, MIM_UNIT, MIM_UNIT, 2, 1, x=x + width, y=top, mirror_x=True, mirror_y=True)
+        return pads["top"], pads["bottom"]
+    raise LayoutError("no place on T's track for the MiM array's top-plate landing")
+
+
 def draw(name="monostable"):
     lay = Layout(name)
+    height = to_nm(drawn(inverter, LOGIC_N, LOGIC_P, room=ROOM)[1]["bbox"][3])
+    probe_a = place_row(Layout("probe"), ROW_A, 0, 0)[1]
+    probe_b = place_row(Layout("probe"), ROW_B, 0, 0)[1]
+    count = route(probe_a, probe_b, {})[1][1]
+    top = 2 * height + SPACE + count * TRACK_PITCH
+
+    # the resistor at the left edge, upside down so that both heads lie at the top, beside row A's
+    # free side; its right head is T's
+    legs, probe = resistor_legs(top + rule("difftap.8"))
+    resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs, y=probe[3], mirror_y=True)
+    drv_pad, t_pad = resistor["ends"]
+
+    # VDD joins its rails on metal1, VSS on metal2, between the resistor and the rows
+    vdd_x = t_pad[2] + SPACE
+    vss_x = vdd_x + VIA + SPACE
+    left = max(probe[2] + rule("poly.9") - EDGE, vss_x + VIA + SPACE)
+    left = -(-left // 10) * 10
 
     # row B on the bottom edge, the channel over it, row A over the channel
-    height = to_nm(drawn(inverter, LOGIC_N, LOGIC_P, room=ROOM)[1]["bbox"][3])
-    left = RESISTOR_SPACE
-    gates_b, pins_b = place_row(lay, ROW_B, left, 0)
-    extra = {"T": [(left - RESISTOR_SPACE // 2, "upper")], "DRV": [(left - RESISTOR_SPACE // 2, "lower")]}
-    sides, (tracks, count, spans) = route(place_row(Layout("probe"), ROW_A, left, 0)[1], pins_b, extra)
+    far = {"T": [(centre(t_pad)[0] - left, "upper")], "DRV": [(centre(drv_pad)[0] - left, "upper")]}
+    sides, (tracks, channel_count, spans) = route(probe_a, probe_b, far)
+    if channel_count != count:
+        raise LayoutError(f"the resistor's stubs moved a net into the channel ({count} to {channel_count} tracks)")
+    sides = {side: (found[0], {net: (a + left, b + left) for net, (a, b) in found[1].items()})
+             for side, found in sides.items()}
+    spans = {net: (a + left, b + left) for net, (a, b) in spans.items()}
     row_a = height + SPACE + count * TRACK_PITCH
+    gates_b, pins_b = place_row(lay, ROW_B, left, 0)
     gates_a, pins_a = place_row(lay, ROW_A, left, row_a)
     channel = draw_channel(lay, pins_a, pins_b, tracks, spans, row_a)
-    upper = draw_free_side(lay, pins_a, sides["upper"][0], sides["upper"][1], 1)
-    lower = draw_free_side(lay, pins_b, sides["lower"][0], sides["lower"][1], -1)
+    upper = draw_free_side(lay, pins_a, *sides["upper"], 1)
+    lower = draw_free_side(lay, pins_b, *sides["lower"], -1)
 
-    # row A's rails run on to the right edge; straps on metal2 join the rails beside the channel
-    end_a = max(gate["bbox"][2] for gate in gates_a.values())
-    right = max(gate["bbox"][2] for gate in gates_b.values())
-    top = row_a + height
-    vss_a = (left, row_a, right, row_a + PAD)
-    vdd_a = (left, top - PAD, right, top)
-    vdd_b = (left, height - PAD, right, height)
-    vss_b = (left, 0, right, PAD)
-    for rail in (vss_a, vdd_a):
+    # T and DRV up from their tracks to the resistor's heads
+    for net, pad in (("T", t_pad), ("DRV", drv_pad)):
+        x, y = centre(pad)
+        lay.paint("metal2", x - VIA // 2, upper[net][3], x + VIA // 2, y)
+        lay.via(x, y)
+
+    # the rails: VDD on metal1 from row B's top rail to row A's, VSS on metal2 from the bottom rail to row A's
+    vss_b = (vss_x, 0, left, PAD)
+    vdd_b = (vdd_x, height - PAD, left, height)
+    vss_a = (vss_x, row_a, left, row_a + PAD)
+    vdd_a = (vdd_x, top - PAD, left, top)
+    for rail in (vss_b, vdd_b, vss_a, vdd_a):
         lay.paint("metal1", *rail)
-    straps = {}
-    for net, x, low, high in (("VDD", end_a + STRAP_SPACE, vdd_b, vdd_a),
-                              ("VSS", end_a + 2 * STRAP_SPACE + VIA, vss_b, vss_a)):
-        cx = x + VIA // 2
-        bottom = lay.via(cx, (low[1] + low[3]) // 2)
-        upper_via = lay.via(cx, (high[1] + high[3]) // 2)
-        lay.paint("metal2", bottom[0], bottom[1], bottom[2], upper_via[3])
-        straps[net] = (bottom[0], bottom[1], bottom[2], upper_via[3])
-    if straps["VSS"][2] > right:
-        raise LayoutError("the supply straps do not fit beside row A")
+    lay.paint("metal1", vdd_x, vdd_b[1], vdd_x + VIA, vdd_a[3])
+    low = lay.via(vss_x + VIA // 2, PAD // 2)
+    high = lay.via(vss_x + VIA // 2, row_a + PAD // 2)
+    lay.paint("metal2", low[0], low[1], low[2], high[3])
+
+    # MiM array over row A, its top plate's landing on T's track, its bottom plate's dropped to VSS
+    levels, reach = sides["upper"]
+    free = [(*reach[net], level) for net, level in levels.items() if net != "T"]
+    plate, ground = place_array(lay, top, upper["T"][::2], [x for x, _, _ in pins_a], free, levels["T"])
+    lay.paint("metal2", plate[0], upper["T"][3], plate[2], plate[1])
+    drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2)
+    lay.paint("metal2", ground[0], drop[1], ground[2], ground[1])
 
     # labels
     nets = {}
@@ -307,7 +374,7 @@ def draw(name="monostable"):
     lay.label("VSS", "metal1", gates_b[ROW_B[0][0]]["vss"])
     lay.label("T", "metal2", upper["T"], port=False)
     lay.label("RUN", "metal1", channel["RUN"], port=False)
-    lay.label("DRV", "metal2", lower["DRV"], port=False)
+    lay.label("DRV", "metal2", upper["DRV"], port=False)
     return lay.cell
 
 
