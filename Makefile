@@ -9,9 +9,9 @@ $(error PDK is not set)
 endif
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
-CELLS := injector comparator
+CELLS := injector comparator monostable
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds) build/gds/monostable.gds
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := signoff/pixel.toml signoff/primitives.toml
 
 .PHONY: all build netlists layouts signoff test pytest model clean
