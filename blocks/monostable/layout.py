@@ -10,44 +10,45 @@ from primitives.devices import VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
-RESISTOR_LENGTH = 35.7
-FILL_DELAY_LENGTH = 4.4
-DETECTOR_LENGTH = 5.8
+RESISTOR_LENGTH = 33.8
+FILL_DELAY_LENGTH = 3.7
+DETECTOR_LENGTH = 5.4
 
 RESISTOR_WIDTH = 0.35
 MIM_UNIT = 3.5
 
-# schematic sizes (W, L) in um; a third number is a finger count
+# schematic sizes (W, L) in um; a third number is a finger count, and fingers of a device share its W
 LOGIC_N = (0.42, 0.15)
 LOGIC_P = (0.84, 0.25)
+STACK_N = (0.84, 0.15)
 DRIVER_N = (0.84, 0.15)
 DRIVER_P = (0.84, 0.25, 2)
 ROOM = (0.84, 0.84)
 
-# gates by row, left to right: name, kind, sizes, input nets (a stack's from the output), output net, and
-# whether the gate is mirrored so that its output lies at its right end
+# gates by row, left to right, each named after its nfet: kind, sizes, input nets (a stack's from the
+# output), output net, and whether it is mirrored so that its output lies at its right end
 ROW_A = (
-    ("xd", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
-    ("xmr", "switch", ((0.63, 0.15), 2), ("RDb",), "T", False),
-    ("xmr_ready", "inverter", ((0.84, 0.15), (0.42, 0.5)), ("T",), "READY", False),
-    ("xma", "inverter", ((0.42, 1.0), (0.42, 1.0)), ("T",), "DAb", False),
-    ("xmb", "inverter", ((0.42, DETECTOR_LENGTH), (0.63, 0.25, 2)), ("T",), "DBb", False),
-    ("xf", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", True),
-    ("xd1", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", False),
-    ("xo", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", True),
+    ("xdn", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
+    ("xmr", "switch", ((0.5, 0.15), 4), ("RDb",), "T", False),
+    ("xmrn", "inverter", ((0.63, 0.15, 2), (0.84, 0.25)), ("T",), "READY", True),
+    ("xman", "inverter", ((0.42, 1.0), (0.42, 1.0)), ("T",), "DAb", True),
+    ("xmbn", "inverter", ((0.42, DETECTOR_LENGTH), (0.63, 0.25, 2)), ("T",), "DBb", False),
+    ("xbn", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", True),
+    ("xpn", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", True),
+    ("xd1n", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", False),
+    ("xin", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", True),
 )
 ROW_B = (
-    ("xs", "nand", (3, LOGIC_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", False),
-    ("xi", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", False),
-    ("xb", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", True),
-    ("xy", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", True),
-    ("xp", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", False),
-    ("xt", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
-    ("xc", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", True),
-    ("xx", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", True),
-    ("xl", "nand", (2, LOGIC_N, LOGIC_P), ("Sb", "X"), "RUN", True),
-    ("xr", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
-    ("xd2", "inverter", ((0.84, 0.15), (0.42, 4.0)), ("D1",), "D2", False),
+    ("xrn", "nand", (2, STACK_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
+    ("xfn", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", False),
+    ("xon", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", False),
+    ("xyn", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", False),
+    ("xxn", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", False),
+    ("xsn", "nand", (3, STACK_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", True),
+    ("xln", "nand", (2, STACK_N, LOGIC_P), ("Sb", "X"), "RUN", False),
+    ("xtn", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
+    ("xcn", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", False),
+    ("xd2n", "inverter", ((0.84, 0.15), (0.42, 4.0)), ("D1",), "D2", False),
 )
 KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
 
@@ -319,7 +320,7 @@ def draw(name="monostable"):
 
     # VDD joins its rails on metal1, VSS on metal2, between the resistor and the rows
     vdd_x = t_pad[2] + SPACE
-    vss_x = vdd_x + VIA + SPACE
+    vss_x = vdd_x + VIA + SPACE + VIA_EXTRA
     left = max(probe[2] + rule("poly.9") - EDGE, vss_x + VIA + SPACE)
     left = -(-left // 10) * 10
 
@@ -352,8 +353,8 @@ def draw(name="monostable"):
     for rail in (vss_b, vdd_b, vss_a, vdd_a):
         lay.paint("metal1", *rail)
     lay.paint("metal1", vdd_x, vdd_b[1], vdd_x + VIA, vdd_a[3])
-    low = lay.via(vss_x + VIA // 2, PAD // 2)
-    high = lay.via(vss_x + VIA // 2, row_a + PAD // 2)
+    low = lay.via(vss_x + VIA // 2, PAD // 2, along="x")
+    high = lay.via(vss_x + VIA // 2, row_a + PAD // 2, along="x")
     lay.paint("metal2", low[0], low[1], low[2], high[3])
 
     # MiM array over row A, its top plate's landing on T's track, its bottom plate's dropped to VSS
@@ -361,7 +362,7 @@ def draw(name="monostable"):
     free = [(*reach[net], level) for net, level in levels.items() if net != "T"]
     plate, ground = place_array(lay, top, upper["T"][::2], [x for x, _, _ in pins_a], free, levels["T"])
     lay.paint("metal2", plate[0], upper["T"][3], plate[2], plate[1])
-    drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2)
+    drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2, along="x")
     lay.paint("metal2", ground[0], drop[1], ground[2], ground[1])
 
     # labels
