@@ -152,7 +152,7 @@ def finish(cell, start, frame, right, inputs, output):
     """rails with their taps across the frame, the well, and the terminals"""
     rails = []
     for kind, y in (("p", 0), ("n", frame.vdd)):
-        tap_row(cell, kind, EDGE / 1000, (right - EDGE) / 1000, y / 1000)
+        tap_row(cell, kind, EDGE / 1000, (right - EDGE) / 1000, y / 1000, own_well=False)
         cell.paint_nm("li", 0, y, right, y + PAD)
         cell.paint_nm("metal1", 0, y, right, y + PAD)
         rails.append((0, y, right, y + PAD))

@@ -8,12 +8,15 @@ METAL_SPACE = 140  # met1.2
 ENCLOSURE = 30  # met1.4
 
 
-def tap_row(cell, kind, x0, x1, y, height=PAD / 1000, openings=()):
+def tap_row(cell, kind, x0, x1, y, height=PAD / 1000, openings=(), own_well=True):
     """straight tap from x0 to x1 with its lower edge at y: diffusion, contacts and li all along, an mcon
     row and metal1 except over the openings ((x0, x1) in um, for wires on metal1 that cross the tap);
-    an n row also draws its well. Returns metal (the metal1 boxes, left to right) and bbox in um."""
+    an n row also draws its well unless own_well is False (the caller's well then holds the tap).
+    Returns metal (the metal1 boxes, left to right) and bbox in um."""
     if kind not in TAP:
         raise LayoutError(f"unknown tap kind {kind!r}, expected 'n' or 'p'")
+    if not isinstance(own_well, bool):
+        raise LayoutError(f"own_well must be True or False, not {own_well!r}")
     x0, x1, y = to_nm(x0, "tap start"), to_nm(x1, "tap end"), to_nm(y, "tap edge")
     height = to_nm(height, "tap height")
     if height < PAD:
@@ -54,6 +57,6 @@ def tap_row(cell, kind, x0, x1, y, height=PAD / 1000, openings=()):
         left = max(left, cut + CUT)
     for cut in cuts:
         cell.paint_nm("mcon", cut, y + inset, cut + CUT, y + inset + CUT)
-    if kind == "n":
+    if kind == "n" and own_well:
         well(cell, (x0, y, x1, y + height))
     return terminals(cell, start, metal=metal)

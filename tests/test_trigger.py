@@ -221,10 +221,19 @@ def test_tap_openings():
     (lambda: tap_row(Cell("t"), "p", 0, 4, 0, openings=[(-0.1, 0.3)]), "does not lie inside"),
     (lambda: tap_row(Cell("t"), "p", 0, 4, 0, openings=[(0.5, 0.4)]), "does not lie inside"),
     (lambda: tap_row(Cell("t"), "p", 0, 4, 0, openings=[(0.42, 0.6)]), "narrower than 0.29 um"),
+    (lambda: tap_row(Cell("t"), "n", 0, 4, 0, own_well=None), "own_well must be True or False"),
 ])
 def test_tap_refused(call, message):
     with pytest.raises(LayoutError, match=message):
         call()
+
+
+@pytest.mark.parametrize("own_well, wells", [(True, 1), (False, 0)])
+def test_tap_well_left_to_caller(own_well, wells):
+    cell = Cell("t")
+    tap_row(cell, "n", 0, 4, 0, own_well=own_well)
+    assert len(boxes(cell, "nwell")) == wells
+    assert boxes(cell, "nsd") == [pytest.approx((0, 0, 4, 0.29))]
 
 
 def test_tap_limits_drawn():

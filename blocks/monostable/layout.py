@@ -312,10 +312,11 @@ def draw(name="monostable"):
     count = route(probe_a, probe_b, {})[1][1]
     top = 2 * height + SPACE + count * TRACK_PITCH
 
-    # the resistor at the left edge, upside down so that both heads lie at the top, beside row A's
-    # free side; its right head is T's
-    legs, probe = resistor_legs(top + rule("difftap.8"))
-    resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs, y=probe[3], mirror_y=True)
+    # the resistor at the left edge, upside down so that both heads lie at the top beside row A's free
+    # side, and as high as row A's well reaches; its right head is T's
+    ceiling = top + rule("difftap.8")
+    legs, probe = resistor_legs(ceiling)
+    resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs, y=ceiling, mirror_y=True)
     drv_pad, t_pad = resistor["ends"]
 
     # VDD joins its rails on metal1, VSS on metal2, between the resistor and the rows
