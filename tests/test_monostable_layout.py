@@ -163,6 +163,13 @@ def test_array_without_a_landing_refused(layout, span, pins):
         layout.place_array(layout.Layout("t"), 10000, span, pins, [], 0)
 
 
+def test_array_ground_drop_crosses_no_track(layout):
+    """T's own track counts: a drop inside its span would short the plates"""
+    with pytest.raises(LayoutError, match="no place on T's track"):
+        layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [(0, 20000, 0)], 0)
+    layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [(0, 5000, 0)], 0)
+
+
 def test_array_lands_on_t(layout):
     plate, ground = layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [], 0)
     assert plate[0] >= 0 and plate[3] == ground[3] == 10000 and ground[0] > plate[2]

@@ -6,7 +6,8 @@ sys.path.insert(0, str(ROOT))
 
 from primitives import Cell, LayoutError, drawn, inverter, layout_main, mim_array, nand, nor, place, switch  # noqa: E402
 from primitives import xhigh_resistor  # noqa: E402
-from primitives.devices import VIA, VIA_EXTRA, rule  # noqa: E402
+from primitives.devices import PAD, VIA, VIA_EXTRA, rule  # noqa: E402
+from primitives.logic import EDGE  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
@@ -52,7 +53,7 @@ ROW_B = (
 )
 KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
 
-# T and DRV stay out of the channel: T on metal2 over row A's pfets, DRV under row B's pins
+# T and DRV keep out of the channel, on row A's free side up to the resistor's heads
 LOCAL = ("T", "DRV")
 PORTS = ("FIRE", "PD", "PHI1", "PHI2", "CNT", "VDD", "VSS")
 
@@ -62,8 +63,6 @@ TRACK_PITCH = TRACK + SPACE
 STUB = 140  # met2.1
 PIN_PITCH = VIA + SPACE
 FREE_LEVELS = (3, 4)
-PAD = 290
-EDGE = rule("difftap.3") // 2
 MAX_LEGS = 40
 
 
@@ -279,8 +278,9 @@ def resistor_legs(height):
 
 def place_array(lay, top, span, pins, free, level):
     """the MiM array turned half round under top, so that both via2 landings lie on its upper edge: the
-    top plate's pad over T's track, the bottom plate's pad where a metal2 drop to row A's VSS rail passes
-    no pin and no free-side track. Returns the two pads."""
+    top plate's pad over T's track (span, at level), clear of the tracks farther out, and the bottom
+    plate's pad where a metal2 drop to row A's VSS rail passes no pin and no free-side track (free holds
+    (x0, x1, level) of every track, T's too). Returns the two pads."""
     probe = {key: nm(value) for key, value in drawn(mim_array, MIM_UNIT, MIM_UNIT, 2, 1)[1].items()
              if key in ("top", "bottom", "bbox")}
     width, height = probe["bbox"][2], probe["bbox"][3]
@@ -360,7 +360,7 @@ def draw(name="monostable"):
 
     # MiM array over row A, its top plate's landing on T's track, its bottom plate's dropped to VSS
     levels, reach = sides["upper"]
-    free = [(*reach[net], level) for net, level in levels.items() if net != "T"]
+    free = [(*reach[net], level) for net, level in levels.items()]
     plate, ground = place_array(lay, top, upper["T"][::2], [x for x, _, _ in pins_a], free, levels["T"])
     lay.paint("metal2", plate[0], upper["T"][3], plate[2], plate[1])
     drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2, along="x")
