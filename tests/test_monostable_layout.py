@@ -166,8 +166,8 @@ def test_array_without_a_landing_refused(layout, span, pins):
 def test_array_ground_drop_crosses_no_track(layout):
     """T's own track counts: a drop inside its span would short the plates"""
     with pytest.raises(LayoutError, match="no place on T's track"):
-        layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [(0, 20000, 0)], 0)
-    layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [(0, 5000, 0)], 0)
+        layout.place_array(layout.Layout("t"), 10000, (0, 8000), [], [(0, 20000, 0)], 0)
+    layout.place_array(layout.Layout("t"), 10000, (0, 8000), [], [(0, 8000, 0)], 0)
 
 
 def test_array_lands_on_t(layout):
