@@ -12,6 +12,7 @@ TAP_SPACE = rule("difftap.3")
 WELL_OVER = rule("difftap.8") - EDGE
 FIELD = rule("poly.4")
 LI_SPACE = 170  # li.3
+NDIFF_TO_WELL = 340  # difftap.9
 ISLAND = rule("poly.2")
 PIN_PITCH = VIA + rule("met1.2")
 
@@ -20,7 +21,7 @@ PC_LOW = rule("licon.14")
 PC_HIGH = PC_LOW + CUT
 MCON_HIGH = PC_HIGH + rule("mcon.1")
 PIN_Y = (PC_HIGH + MCON_HIGH) // 2
-GAP = max(PC_HIGH + rule("licon.9"), rule("difftap.8") + 340)  # difftap.9 from the n strip to the well
+GAP = max(PC_HIGH + rule("licon.9"), NDIFF_TO_WELL + rule("difftap.8"))
 
 # p contacts start high enough for li.3 between their li and the pin risers
 P_CONTACT = max(rule("licon.5c"), MCON_HIGH + LI_SPACE + rule("li.5") - GAP)
