@@ -5,3 +5,4 @@ from .passives import mim_array, xhigh_resistor
 from .place import drawn, place
 from .trigger import trigger_inverter
 from .taps import tap_row
+from .logic import inverter, nand, nor, switch

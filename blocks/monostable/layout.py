@@ -1,0 +1,384 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from primitives import Cell, LayoutError, drawn, inverter, layout_main, mim_array, nand, nor, place, switch  # noqa: E402
+from primitives import xhigh_resistor  # noqa: E402
+from primitives.devices import PAD, VIA, VIA_EXTRA, rule  # noqa: E402
+from primitives.logic import EDGE  # noqa: E402
+from primitives.magic import to_nm, to_um  # noqa: E402
+
+# retuned after extraction
+RESISTOR_LENGTH = 33.8
+FILL_DELAY_LENGTH = 3.7
+DETECTOR_LENGTH = 5.4
+
+RESISTOR_WIDTH = 0.35
+MIM_UNIT = 3.5
+
+# schematic sizes (W, L) in um; a third number is a finger count, and fingers of a device share its W
+LOGIC_N = (0.42, 0.15)
+LOGIC_P = (0.84, 0.25)
+STACK_N = (0.84, 0.15)
+DRIVER_N = (0.84, 0.15)
+DRIVER_P = (0.84, 0.25, 2)
+ROOM = (0.84, 0.84)
+
+# gates by row, left to right, each named after its nfet: kind, sizes, input nets (a stack's from the
+# output), output net, and whether it is mirrored so that its output lies at its right end
+ROW_A = (
+    ("xdn", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
+    ("xmr", "switch", ((0.5, 0.15), 4), ("RDb",), "T", False),
+    ("xmrn", "inverter", ((0.63, 0.15, 2), (0.84, 0.25)), ("T",), "READY", True),
+    ("xman", "inverter", ((0.42, 1.0), (0.42, 1.0)), ("T",), "DAb", True),
+    ("xmbn", "inverter", ((0.42, DETECTOR_LENGTH), (0.63, 0.25, 2)), ("T",), "DBb", False),
+    ("xbn", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", True),
+    ("xpn", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", True),
+    ("xd1n", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", False),
+    ("xin", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", True),
+)
+ROW_B = (
+    ("xrn", "nand", (2, STACK_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
+    ("xfn", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", False),
+    ("xon", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", False),
+    ("xyn", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", False),
+    ("xxn", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", False),
+    ("xsn", "nand", (3, STACK_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", True),
+    ("xln", "nand", (2, STACK_N, LOGIC_P), ("Sb", "X"), "RUN", False),
+    ("xtn", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
+    ("xcn", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", False),
+    ("xd2n", "inverter", ((0.84, 0.15), (0.42, 4.0)), ("D1",), "D2", False),
+)
+KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
+
+# T and DRV keep out of the channel, on row A's free side up to the resistor's heads
+LOCAL = ("T", "DRV")
+PORTS = ("FIRE", "PD", "PHI1", "PHI2", "CNT", "VDD", "VSS")
+
+SPACE = rule("met1.2")
+TRACK = VIA
+TRACK_PITCH = TRACK + SPACE
+STUB = 140  # met2.1
+PIN_PITCH = VIA + SPACE
+FREE_LEVELS = (3, 4)
+MAX_LEGS = 40
+
+
+def nm(box):
+    return tuple(to_nm(v) for v in box)
+
+
+def centre(box):
+    return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+
+
+class Layout:
+    """the monostable cell in nm; boxes are (x0, y0, x1, y1)"""
+
+    def __init__(self, name):
+        self.cell = Cell(name)
+
+    def paint(self, layer, x0, y0, x1, y1):
+        self.cell.paint_nm(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
+
+    def put(self, draw, *args, x=0, y=0, mirror_x=False, mirror_y=False, **kwargs):
+        scratch, terminals = drawn(draw, *args, **kwargs)
+        moved = place(self.cell, scratch, terminals, x / 1000, y / 1000, mirror_x, mirror_y)
+        return {key: value if value is None else [nm(v) for v in value] if isinstance(value, list) else nm(value)
+                for key, value in moved.items()}
+
+    def via(self, cx, cy, along="y"):
+        """via1 centred at (cx, cy) with its metal1 and metal2; returns the metal box"""
+        grow_x, grow_y = (0, VIA_EXTRA) if along == "y" else (VIA_EXTRA, 0)
+        half = VIA // 2
+        self.paint("via1", cx - half, cy - half, cx + half, cy + half)
+        box = (cx - half - grow_x, cy - half - grow_y, cx + half + grow_x, cy + half + grow_y)
+        self.paint("metal1", *box)
+        self.paint("metal2", *box)
+        return box
+
+    def label(self, text, layer, box, port=True):
+        self.cell.label(text, layer, to_um(box), port=port)
+
+
+def place_row(lay, row, x, y):
+    """gates abutted from x; returns each gate's terminals and the pins as (x, net, box)"""
+    gates, pins = {}, []
+    for name, kind, args, inputs, output, mirrored in row:
+        width = to_nm(drawn(KINDS[kind], *args, room=ROOM)[1]["bbox"][2])
+        gate = lay.put(KINDS[kind], *args, room=ROOM, x=x + width * mirrored, y=y, mirror_x=mirrored)
+        if len(gate["inputs"]) != len(inputs):
+            raise LayoutError(f"{name}: the {kind} has {len(gate['inputs'])} inputs, the table {len(inputs)}")
+        gates[name] = gate
+        for net, box in zip(inputs + (output,), gate["inputs"] + [gate["output"]]):
+            pins.append((centre(box)[0], net, box))
+        x = gate["bbox"][2]
+    return gates, pins
+
+
+def spans_of(nets, half):
+    return {net: (min(p[0] for p in found) - half, max(p[0] for p in found) + half) for net, found in nets.items()}
+
+
+def left_edge(nets, spans, below, limit=None):
+    """tracks by the left-edge rule, track 0 first; below[net] holds the nets that must take an earlier
+    track. Returns {net: track} and the count; a net that finds no place before limit is left out."""
+    tracks, track = {}, 0
+    while len(tracks) < len(nets) and (limit is None or track < limit):
+        ready = sorted((net for net in nets if net not in tracks and below[net] <= set(tracks)),
+                       key=lambda net: spans[net][0])
+        if not ready:
+            left = sorted(set(nets) - set(tracks))
+            raise LayoutError(f"the constraints form a cycle among {', '.join(left)}")
+        end = None
+        for net in ready:
+            if end is None or spans[net][0] >= end + SPACE:
+                tracks[net] = track
+                end = spans[net][1]
+        track += 1
+    return tracks, track
+
+
+def free_side(points, levels, reserved):
+    """metal2 tracks on the side of a row away from the channel, level 0 nearest the pins, for nets
+    whose pins are all in that row. points[net] holds (x, "pin") for a pin and (x, "far") for a stub
+    that leaves the track away from the row. A pin inside another net's span puts its net nearer the
+    pins, a far stub farther. Nets in a cycle and nets past the last level are returned for the
+    channel; a reserved net that finds no track is an error."""
+    half = VIA // 2
+    spans = spans_of(points, half)
+    below = {net: set() for net in points}
+    for a, found in points.items():
+        for b in points:
+            for x, kind in found:
+                if a != b and x + half + SPACE > spans[b][0] and x - half - SPACE < spans[b][1]:
+                    if kind == "pin":
+                        below[b].add(a)
+                    else:
+                        below[a].add(b)
+
+    # the longer of two nets that bind each other goes to the channel
+    nets = set(points)
+    for a in sorted(points, key=lambda net: spans[net][0] - spans[net][1]):
+        if a in nets and a not in reserved and any(a in below[b] and b in below[a] for b in nets if b != a):
+            nets.discard(a)
+    try:
+        tracks, _ = left_edge(nets, spans, {net: below[net] & nets for net in nets}, levels)
+    except LayoutError:
+        tracks = {}
+    missing = sorted(set(reserved) - set(tracks))
+    if missing:
+        raise LayoutError(f"no free-side track for {', '.join(missing)}")
+    return tracks, spans, sorted(set(points) - set(tracks))
+
+
+def channel(pins):
+    """channel nets on metal1 tracks, track 0 the highest; an upper and a lower pin of two nets closer
+    than a via pitch put the upper pin's net on a higher track"""
+    half = VIA // 2 + VIA_EXTRA
+    spans = spans_of(pins, half)
+    below = {net: set() for net in pins}
+    for a, found_a in pins.items():
+        for b, found_b in pins.items():
+            if a != b and any(side_a == "upper" and side_b == "lower" and abs(xa - xb) < PIN_PITCH
+                              for xa, side_a in found_a for xb, side_b in found_b):
+                below[b].add(a)
+    tracks, count = left_edge(set(pins), spans, below)
+    return tracks, count, spans
+
+
+def route(upper, lower, far):
+    """free sides first, the channel for the rest; far[net] lists (x, side) of stubs that leave a free
+    side's track away from the rows"""
+    by_net = {}
+    for side, group in (("upper", upper), ("lower", lower)):
+        for x, net, _ in group:
+            by_net.setdefault(net, []).append((x, side, "pin"))
+    for net, found in far.items():
+        by_net.setdefault(net, []).extend((x, side, "far") for x, side in found)
+    routed = {net: found for net, found in by_net.items() if len(found) > 1}
+    sides, rest = {}, {}
+    for side, levels in (("upper", FREE_LEVELS[0]), ("lower", FREE_LEVELS[1])):
+        own = {net: [(x, kind) for x, _, kind in found] for net, found in routed.items()
+               if {s for _, s, _ in found} == {side}}
+        sides[side] = free_side(own, levels, [net for net in LOCAL if net in own])
+        for net in sides[side][2]:
+            rest[net] = [(x, s) for x, s, kind in routed[net] if kind == "pin"]
+    rest.update({net: [(x, s) for x, s, _ in found] for net, found in routed.items()
+                 if len({s for _, s, _ in found}) > 1})
+    return sides, channel(rest)
+
+
+def draw_channel(lay, upper, lower, tracks, spans, top):
+    """metal1 tracks under top, metal2 stubs from the pins with a via1 onto each track"""
+    boxes = {}
+    for net, track in tracks.items():
+        high = top - SPACE - track * TRACK_PITCH
+        box = (spans[net][0], high - TRACK, spans[net][1], high)
+        lay.paint("metal1", *box)
+        boxes[net] = box
+    landings = {}
+    for side, group in (("upper", upper), ("lower", lower)):
+        for x, net, pin in group:
+            if net not in tracks:
+                continue
+            y = boxes[net][1] + TRACK // 2
+            if side == "upper":
+                lay.paint("metal2", x - STUB // 2, y, x + STUB // 2, pin[1])
+            else:
+                lay.paint("metal2", x - STUB // 2, pin[3], x + STUB // 2, y)
+            landings.setdefault(net, []).append(x)
+
+    # landings of one net closer than a via and its spacing share their metal2, and one via where they crowd
+    for net, xs in landings.items():
+        y = boxes[net][1] + TRACK // 2
+        last = None
+        for x in sorted(xs):
+            if last is not None and x - last < VIA + 2 * VIA_EXTRA + SPACE:
+                lay.paint("metal2", last, y - TRACK // 2, x, y + TRACK // 2)
+                if x - last < VIA + VIA_EXTRA * 2:
+                    continue
+            lay.via(x, y, along="x")
+            last = x
+    return boxes
+
+
+def draw_free_side(lay, pins, tracks, spans, sign):
+    """metal2 tracks beyond the pins' pads, away from the channel (sign +1 above the row, -1 below), and
+    metal2 stubs from the pads; returns the track boxes"""
+    boxes = {}
+    pads = [pin for _, net, pin in pins if net in tracks]
+    if not pads:
+        return boxes
+    edge = pads[0][3] if sign > 0 else pads[0][1]
+    for net, level in tracks.items():
+        near = edge + sign * (SPACE + level * TRACK_PITCH)
+        box = (spans[net][0], min(near, near + sign * TRACK), spans[net][1], max(near, near + sign * TRACK))
+        lay.paint("metal2", *box)
+        boxes[net] = box
+    for x, net, pin in pins:
+        if net in tracks:
+            if sign > 0:
+                lay.paint("metal2", pin[0], pin[3], pin[2], boxes[net][1])
+            else:
+                lay.paint("metal2", pin[0], boxes[net][3], pin[2], pin[1])
+    return boxes
+
+
+def resistor_legs(height):
+    """the fewest even legs, heads together at one end, whose serpentine is no taller than height"""
+    for legs in range(2, MAX_LEGS + 1, 2):
+        probe = drawn(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs)[1]
+        if to_nm(probe["bbox"][3]) <= height:
+            return legs, nm(probe["bbox"])
+    raise LayoutError(f"a {RESISTOR_LENGTH} um resistor needs more than {MAX_LEGS} legs to fit {height / 1000} um")
+
+
+def place_array(lay, top, span, pins, free, level):
+    """the MiM array turned half round under top, so that both via2 landings lie on its upper edge: the
+    top plate's pad over T's track (span, at level), clear of the tracks farther out, and the bottom
+    plate's pad where a metal2 drop to row A's VSS rail passes no pin and no free-side track (free holds
+    (x0, x1, level) of every track, T's too). Returns the two pads."""
+    probe = {key: nm(value) for key, value in drawn(mim_array, MIM_UNIT, MIM_UNIT, 2, 1)[1].items()
+             if key in ("top", "bottom", "bbox")}
+    width, height = probe["bbox"][2], probe["bbox"][3]
+
+    def turned(box, x):
+        return (x + width - box[2], top - box[3], x + width - box[0], top - box[1])
+
+    for x in range(span[0], span[1], 10):
+        plate, ground = turned(probe["top"], x), turned(probe["bottom"], x)
+        if plate[0] < span[0] or plate[2] > span[1]:
+            continue
+        middle = (ground[0] + ground[2]) // 2
+        if any(abs(middle - pin) < (ground[2] - ground[0]) // 2 + SPACE + VIA // 2 for pin in pins):
+            continue
+        if any(a - SPACE < ground[2] and ground[0] < b + SPACE for a, b, _ in free):
+            continue
+        if any(a - SPACE < plate[2] and plate[0] < b + SPACE and track > level for a, b, track in free):
+            continue
+        pads = lay.put(mim_array, MIM_UNIT, MIM_UNIT, 2, 1, x=x + width, y=top, mirror_x=True, mirror_y=True)
+        return pads["top"], pads["bottom"]
+    raise LayoutError("no place on T's track for the MiM array's top-plate landing")
+
+
+def draw(name="monostable"):
+    lay = Layout(name)
+    height = to_nm(drawn(inverter, LOGIC_N, LOGIC_P, room=ROOM)[1]["bbox"][3])
+    probe_a = place_row(Layout("probe"), ROW_A, 0, 0)[1]
+    probe_b = place_row(Layout("probe"), ROW_B, 0, 0)[1]
+    count = route(probe_a, probe_b, {})[1][1]
+    top = 2 * height + SPACE + count * TRACK_PITCH
+
+    # the resistor at the left edge, upside down so that both heads lie at the top beside row A's free
+    # side, and as high as row A's well reaches; its right head is T's
+    ceiling = top + rule("difftap.8")
+    legs, probe = resistor_legs(ceiling)
+    resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs, y=ceiling, mirror_y=True)
+    drv_pad, t_pad = resistor["ends"]
+
+    # VDD joins its rails on metal1, VSS on metal2, between the resistor and the rows
+    vdd_x = t_pad[2] + SPACE
+    vss_x = vdd_x + VIA + SPACE + VIA_EXTRA
+    left = max(probe[2] + rule("poly.9") - EDGE, vss_x + VIA + SPACE)
+    left = -(-left // 10) * 10
+
+    # row B on the bottom edge, the channel over it, row A over the channel
+    far = {"T": [(centre(t_pad)[0] - left, "upper")], "DRV": [(centre(drv_pad)[0] - left, "upper")]}
+    sides, (tracks, channel_count, spans) = route(probe_a, probe_b, far)
+    if channel_count != count:
+        raise LayoutError(f"the resistor's stubs moved a net into the channel ({count} to {channel_count} tracks)")
+    sides = {side: (found[0], {net: (a + left, b + left) for net, (a, b) in found[1].items()})
+             for side, found in sides.items()}
+    spans = {net: (a + left, b + left) for net, (a, b) in spans.items()}
+    row_a = height + SPACE + count * TRACK_PITCH
+    gates_b, pins_b = place_row(lay, ROW_B, left, 0)
+    gates_a, pins_a = place_row(lay, ROW_A, left, row_a)
+    channel = draw_channel(lay, pins_a, pins_b, tracks, spans, row_a)
+    upper = draw_free_side(lay, pins_a, *sides["upper"], 1)
+    lower = draw_free_side(lay, pins_b, *sides["lower"], -1)
+
+    # T and DRV up from their tracks to the resistor's heads
+    for net, pad in (("T", t_pad), ("DRV", drv_pad)):
+        x, y = centre(pad)
+        lay.paint("metal2", x - VIA // 2, upper[net][3], x + VIA // 2, y)
+        lay.via(x, y)
+
+    # the rails: VDD on metal1 from row B's top rail to row A's, VSS on metal2 from the bottom rail to row A's
+    vss_b = (vss_x, 0, left, PAD)
+    vdd_b = (vdd_x, height - PAD, left, height)
+    vss_a = (vss_x, row_a, left, row_a + PAD)
+    vdd_a = (vdd_x, top - PAD, left, top)
+    for rail in (vss_b, vdd_b, vss_a, vdd_a):
+        lay.paint("metal1", *rail)
+    lay.paint("metal1", vdd_x, vdd_b[1], vdd_x + VIA, vdd_a[3])
+    low = lay.via(vss_x + VIA // 2, PAD // 2, along="x")
+    high = lay.via(vss_x + VIA // 2, row_a + PAD // 2, along="x")
+    lay.paint("metal2", low[0], low[1], low[2], high[3])
+
+    # MiM array over row A, its top plate's landing on T's track, its bottom plate's dropped to VSS
+    levels, reach = sides["upper"]
+    free = [(*reach[net], level) for net, level in levels.items()]
+    plate, ground = place_array(lay, top, upper["T"][::2], [x for x, _, _ in pins_a], free, levels["T"])
+    lay.paint("metal2", plate[0], upper["T"][3], plate[2], plate[1])
+    drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2, along="x")
+    lay.paint("metal2", ground[0], drop[1], ground[2], ground[1])
+
+    # labels
+    nets = {}
+    for x, net, box in pins_a + pins_b:
+        nets.setdefault(net, box)
+    for port in PORTS[:5]:
+        lay.label(port, "metal1", nets[port])
+    lay.label("VDD", "metal1", gates_a[ROW_A[0][0]]["vdd"])
+    lay.label("VSS", "metal1", gates_b[ROW_B[0][0]]["vss"])
+    lay.label("T", "metal2", upper["T"], port=False)
+    lay.label("RUN", "metal1", channel["RUN"], port=False)
+    lay.label("DRV", "metal2", upper["DRV"], port=False)
+    return lay.cell
+
+
+if __name__ == "__main__":
+    layout_main(draw, ROOT)
