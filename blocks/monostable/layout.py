@@ -11,9 +11,9 @@ from primitives.logic import EDGE  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
-RESISTOR_LENGTH = 33.8
-FILL_DELAY_LENGTH = 3.7
-DETECTOR_LENGTH = 5.4
+RESISTOR_LENGTH = 28.0
+FILL_DELAY_LENGTH = 2.2
+DETECTOR_LENGTH = 4.4
 
 RESISTOR_WIDTH = 0.35
 MIM_UNIT = 3.5
@@ -49,7 +49,7 @@ ROW_B = (
     ("xln", "nand", (2, STACK_N, LOGIC_P), ("Sb", "X"), "RUN", False),
     ("xtn", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
     ("xcn", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", False),
-    ("xd2n", "inverter", ((0.84, 0.15), (0.42, 4.0)), ("D1",), "D2", False),
+    ("xd2n", "inverter", ((0.84, 0.15), (0.42, 3.0)), ("D1",), "D2", False),
 )
 KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
 

@@ -6,12 +6,12 @@ S {}
 E {}
 C {sky130_fd_pr/res_xhigh_po.sym} 200 -1000 0 0 {name=RT
 W=0.35
-L=33.8
+L=28.0
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=DRV}
-C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=T}
+C {lab_pin.sym} 200 -1030 0 1 {name=l1 sig_type=std_logic lab=T}
+C {lab_pin.sym} 200 -970 0 1 {name=l2 sig_type=std_logic lab=DRV}
 C {lab_pin.sym} 180 -1000 0 0 {name=l3 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 420 -1000 0 0 {name=CT model=cap_mim_m3_1 W=3.5 L=3.5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 420 -1030 0 1 {name=l4 sig_type=std_logic lab=T}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1540 -1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -970 0 1 {name=l25 sig_type=std_logic lab=DAb}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -1000 0 0 {name=MBN
 W=0.42
-L=5.4
+L=4.4
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -540,7 +540,7 @@ C {lab_pin.sym} 1540 -520 0 1 {name=l120 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -490 0 1 {name=l121 sig_type=std_logic lab=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -520 0 0 {name=D1N
 W=0.42
-L=3.7
+L=0.15
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -575,7 +575,7 @@ C {lab_pin.sym} 180 -360 0 0 {name=l127 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 220 -360 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -330 0 1 {name=l129 sig_type=std_logic lab=D1}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=D2N
-W=0.84
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -589,12 +589,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 440 -390 0 1 {name=l130 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 400 -360 0 0 {name=l131 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 400 -360 0 0 {name=l131 sig_type=std_logic lab=F}
 C {lab_pin.sym} 440 -360 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -330 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -360 0 0 {name=D2P
-W=0.42
-L=4
+W=0.84
+L=0.25
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -607,11 +607,11 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 660 -390 0 1 {name=l134 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -360 0 0 {name=l135 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 620 -360 0 0 {name=l135 sig_type=std_logic lab=F}
 C {lab_pin.sym} 660 -360 0 1 {name=l136 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 660 -330 0 1 {name=l137 sig_type=std_logic lab=D2}
-C {sky130_fd_pr/nfet_01v8.sym} 860 -360 0 0 {name=RN1
-W=0.84
+C {sky130_fd_pr/nfet_01v8.sym} 860 -360 0 0 {name=GN
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -624,11 +624,56 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -390 0 1 {name=l138 sig_type=std_logic lab=RDb}
-C {lab_pin.sym} 840 -360 0 0 {name=l139 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 880 -390 0 1 {name=l138 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 840 -360 0 0 {name=l139 sig_type=std_logic lab=D1}
 C {lab_pin.sym} 880 -360 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 -330 0 1 {name=l141 sig_type=std_logic lab=r1}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 -360 0 0 {name=RN2
+C {lab_pin.sym} 880 -330 0 1 {name=l141 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1080 -360 0 0 {name=GP
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -390 0 1 {name=l142 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 -360 0 0 {name=l143 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1100 -360 0 1 {name=l144 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1100 -330 0 1 {name=l145 sig_type=std_logic lab=FD}
+C {sky130_fd_pr/res_xhigh_po.sym} 1300 -360 0 0 {name=RF
+W=0.35
+L=20
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1300 -390 0 1 {name=l146 sig_type=std_logic lab=FD}
+C {lab_pin.sym} 1300 -330 0 1 {name=l147 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1280 -360 0 0 {name=l148 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -360 0 0 {name=CF
+W=2
+L=2
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1540 -390 0 1 {name=l149 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -360 0 0 {name=l150 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1540 -360 0 1 {name=l151 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 -330 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -360 0 0 {name=FR
 W=0.84
 L=0.15
 nf=1
@@ -642,47 +687,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -390 0 1 {name=l142 sig_type=std_logic lab=r1}
-C {lab_pin.sym} 1060 -360 0 0 {name=l143 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1100 -360 0 1 {name=l144 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1100 -330 0 1 {name=l145 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -360 0 0 {name=RP1
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1320 -390 0 1 {name=l146 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1280 -360 0 0 {name=l147 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 1320 -360 0 1 {name=l148 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1320 -330 0 1 {name=l149 sig_type=std_logic lab=RDb}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -360 0 0 {name=RP2
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1540 -390 0 1 {name=l150 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -360 0 0 {name=l151 sig_type=std_logic lab=D2}
-C {lab_pin.sym} 1540 -360 0 1 {name=l152 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 -330 0 1 {name=l153 sig_type=std_logic lab=RDb}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 -360 0 0 {name=DN
+C {lab_pin.sym} 1760 -390 0 1 {name=l153 sig_type=std_logic lab=F}
+C {lab_pin.sym} 1720 -360 0 0 {name=l154 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 1760 -360 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 -330 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=RN1
 W=0.42
 L=0.15
 nf=1
@@ -696,29 +705,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1760 -390 0 1 {name=l154 sig_type=std_logic lab=DRV}
-C {lab_pin.sym} 1720 -360 0 0 {name=l155 sig_type=std_logic lab=RDb}
-C {lab_pin.sym} 1760 -360 0 1 {name=l156 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1760 -330 0 1 {name=l157 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=DP
-W=0.84
-L=0.25
-nf=1
-mult=1
-ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
-pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
-as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
-ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
-nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 220 -230 0 1 {name=l158 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 180 -200 0 0 {name=l159 sig_type=std_logic lab=RDb}
-C {lab_pin.sym} 220 -200 0 1 {name=l160 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 -170 0 1 {name=l161 sig_type=std_logic lab=DRV}
-C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=FN1
+C {lab_pin.sym} 220 -230 0 1 {name=l157 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 180 -200 0 0 {name=l158 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 220 -200 0 1 {name=l159 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -170 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -200 0 0 {name=RN2
 W=0.42
 L=0.15
 nf=1
@@ -732,11 +723,83 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -230 0 1 {name=l162 sig_type=std_logic lab=P1b}
-C {lab_pin.sym} 400 -200 0 0 {name=l163 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 440 -200 0 1 {name=l164 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 440 -170 0 1 {name=l165 sig_type=std_logic lab=f1}
-C {sky130_fd_pr/nfet_01v8.sym} 640 -200 0 0 {name=FN2
+C {lab_pin.sym} 440 -230 0 1 {name=l161 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 400 -200 0 0 {name=l162 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 440 -200 0 1 {name=l163 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 440 -170 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=RP1
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -230 0 1 {name=l165 sig_type=std_logic lab=r1}
+C {lab_pin.sym} 620 -200 0 0 {name=l166 sig_type=std_logic lab=D1}
+C {lab_pin.sym} 660 -200 0 1 {name=l167 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 660 -170 0 1 {name=l168 sig_type=std_logic lab=DRV}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -200 0 0 {name=RP2
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 880 -230 0 1 {name=l169 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 -200 0 0 {name=l170 sig_type=std_logic lab=D2}
+C {lab_pin.sym} 880 -200 0 1 {name=l171 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -170 0 1 {name=l172 sig_type=std_logic lab=r1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -200 0 0 {name=DN
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1100 -230 0 1 {name=l173 sig_type=std_logic lab=RDb}
+C {lab_pin.sym} 1060 -200 0 0 {name=l174 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 1100 -200 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 -170 0 1 {name=l176 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -200 0 0 {name=DP
+W=0.84
+L=0.25
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1320 -230 0 1 {name=l177 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1280 -200 0 0 {name=l178 sig_type=std_logic lab=DRV}
+C {lab_pin.sym} 1320 -200 0 1 {name=l179 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1320 -170 0 1 {name=l180 sig_type=std_logic lab=RDb}
+C {sky130_fd_pr/nfet_01v8.sym} 1520 -200 0 0 {name=FN1
 W=0.42
 L=0.15
 nf=1
@@ -750,11 +813,29 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 -230 0 1 {name=l166 sig_type=std_logic lab=f1}
-C {lab_pin.sym} 620 -200 0 0 {name=l167 sig_type=std_logic lab=RDb}
-C {lab_pin.sym} 660 -200 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 660 -170 0 1 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 860 -200 0 0 {name=FP1
+C {lab_pin.sym} 1540 -230 0 1 {name=l181 sig_type=std_logic lab=P1b}
+C {lab_pin.sym} 1500 -200 0 0 {name=l182 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 1540 -200 0 1 {name=l183 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1540 -170 0 1 {name=l184 sig_type=std_logic lab=f1}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 -200 0 0 {name=FN2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
+pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
+as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
+ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')"
+nrd="expr('0.29 / @W ')" nrs="expr('0.29 / @W ')"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1760 -230 0 1 {name=l185 sig_type=std_logic lab=f1}
+C {lab_pin.sym} 1720 -200 0 0 {name=l186 sig_type=std_logic lab=RDb}
+C {lab_pin.sym} 1760 -200 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1760 -170 0 1 {name=l188 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 0 {name=FP1
 W=0.84
 L=0.25
 nf=1
@@ -768,11 +849,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -230 0 1 {name=l170 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 840 -200 0 0 {name=l171 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} 880 -200 0 1 {name=l172 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 -170 0 1 {name=l173 sig_type=std_logic lab=P1b}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -200 0 0 {name=FP2
+C {lab_pin.sym} 220 -70 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 180 -40 0 0 {name=l190 sig_type=std_logic lab=RUN}
+C {lab_pin.sym} 220 -40 0 1 {name=l191 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 -10 0 1 {name=l192 sig_type=std_logic lab=P1b}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -40 0 0 {name=FP2
 W=0.84
 L=0.25
 nf=1
@@ -786,11 +867,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -230 0 1 {name=l174 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 -200 0 0 {name=l175 sig_type=std_logic lab=RDb}
-C {lab_pin.sym} 1100 -200 0 1 {name=l176 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1100 -170 0 1 {name=l177 sig_type=std_logic lab=P1b}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -200 0 0 {name=ON
+C {lab_pin.sym} 440 -70 0 1 {name=l193 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 -40 0 0 {name=l194 sig_type=std_logic lab=RDb}
+C {lab_pin.sym} 440 -40 0 1 {name=l195 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 -10 0 1 {name=l196 sig_type=std_logic lab=P1b}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -40 0 0 {name=ON
 W=0.84
 L=0.15
 nf=1
@@ -804,11 +885,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -230 0 1 {name=l178 sig_type=std_logic lab=PHI1}
-C {lab_pin.sym} 1280 -200 0 0 {name=l179 sig_type=std_logic lab=P1b}
-C {lab_pin.sym} 1320 -200 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -170 0 1 {name=l181 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -200 0 0 {name=OP
+C {lab_pin.sym} 660 -70 0 1 {name=l197 sig_type=std_logic lab=PHI1}
+C {lab_pin.sym} 620 -40 0 0 {name=l198 sig_type=std_logic lab=P1b}
+C {lab_pin.sym} 660 -40 0 1 {name=l199 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 -10 0 1 {name=l200 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 860 -40 0 0 {name=OP
 W=0.84
 L=0.25
 nf=1
@@ -822,11 +903,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1540 -230 0 1 {name=l182 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -200 0 0 {name=l183 sig_type=std_logic lab=P1b}
-C {lab_pin.sym} 1540 -200 0 1 {name=l184 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 -170 0 1 {name=l185 sig_type=std_logic lab=PHI1}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 -200 0 0 {name=YN1
+C {lab_pin.sym} 880 -70 0 1 {name=l201 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 -40 0 0 {name=l202 sig_type=std_logic lab=P1b}
+C {lab_pin.sym} 880 -40 0 1 {name=l203 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 -10 0 1 {name=l204 sig_type=std_logic lab=PHI1}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 -40 0 0 {name=YN1
 W=0.42
 L=0.15
 nf=1
@@ -840,11 +921,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1760 -230 0 1 {name=l186 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1720 -200 0 0 {name=l187 sig_type=std_logic lab=X}
-C {lab_pin.sym} 1760 -200 0 1 {name=l188 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1760 -170 0 1 {name=l189 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=YN2
+C {lab_pin.sym} 1100 -70 0 1 {name=l205 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1060 -40 0 0 {name=l206 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1100 -40 0 1 {name=l207 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1100 -10 0 1 {name=l208 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=YN2
 W=0.42
 L=0.15
 nf=1
@@ -858,11 +939,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 220 -70 0 1 {name=l190 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 180 -40 0 0 {name=l191 sig_type=std_logic lab=DAb}
-C {lab_pin.sym} 220 -40 0 1 {name=l192 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 220 -10 0 1 {name=l193 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 420 -40 0 0 {name=YP1
+C {lab_pin.sym} 1320 -70 0 1 {name=l209 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1280 -40 0 0 {name=l210 sig_type=std_logic lab=DAb}
+C {lab_pin.sym} 1320 -40 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 -10 0 1 {name=l212 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1520 -40 0 0 {name=YP1
 W=0.84
 L=0.25
 nf=1
@@ -876,11 +957,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 440 -70 0 1 {name=l194 sig_type=std_logic lab=y1}
-C {lab_pin.sym} 400 -40 0 0 {name=l195 sig_type=std_logic lab=X}
-C {lab_pin.sym} 440 -40 0 1 {name=l196 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 440 -10 0 1 {name=l197 sig_type=std_logic lab=Y}
-C {sky130_fd_pr/pfet_01v8.sym} 640 -40 0 0 {name=YP2
+C {lab_pin.sym} 1540 -70 0 1 {name=l213 sig_type=std_logic lab=y1}
+C {lab_pin.sym} 1500 -40 0 0 {name=l214 sig_type=std_logic lab=X}
+C {lab_pin.sym} 1540 -40 0 1 {name=l215 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1540 -10 0 1 {name=l216 sig_type=std_logic lab=Y}
+C {sky130_fd_pr/pfet_01v8.sym} 1740 -40 0 0 {name=YP2
 W=0.84
 L=0.25
 nf=1
@@ -894,11 +975,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 660 -70 0 1 {name=l198 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 620 -40 0 0 {name=l199 sig_type=std_logic lab=DAb}
-C {lab_pin.sym} 660 -40 0 1 {name=l200 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 660 -10 0 1 {name=l201 sig_type=std_logic lab=y1}
-C {sky130_fd_pr/nfet_01v8.sym} 860 -40 0 0 {name=TN
+C {lab_pin.sym} 1760 -70 0 1 {name=l217 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 -40 0 0 {name=l218 sig_type=std_logic lab=DAb}
+C {lab_pin.sym} 1760 -40 0 1 {name=l219 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1760 -10 0 1 {name=l220 sig_type=std_logic lab=y1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=TN
 W=0.84
 L=0.15
 nf=1
@@ -912,11 +993,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 880 -70 0 1 {name=l202 sig_type=std_logic lab=PHI2}
-C {lab_pin.sym} 840 -40 0 0 {name=l203 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 880 -40 0 1 {name=l204 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 -10 0 1 {name=l205 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1080 -40 0 0 {name=TP
+C {lab_pin.sym} 220 90 0 1 {name=l221 sig_type=std_logic lab=PHI2}
+C {lab_pin.sym} 180 120 0 0 {name=l222 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 220 120 0 1 {name=l223 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 150 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 420 120 0 0 {name=TP
 W=0.84
 L=0.25
 nf=1
@@ -930,11 +1011,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1100 -70 0 1 {name=l206 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1060 -40 0 0 {name=l207 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1100 -40 0 1 {name=l208 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1100 -10 0 1 {name=l209 sig_type=std_logic lab=PHI2}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -40 0 0 {name=CN
+C {lab_pin.sym} 440 90 0 1 {name=l225 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 400 120 0 0 {name=l226 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 440 120 0 1 {name=l227 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 440 150 0 1 {name=l228 sig_type=std_logic lab=PHI2}
+C {sky130_fd_pr/nfet_01v8.sym} 640 120 0 0 {name=CN
 W=0.42
 L=0.15
 nf=1
@@ -948,11 +1029,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1320 -70 0 1 {name=l210 sig_type=std_logic lab=CNT}
-C {lab_pin.sym} 1280 -40 0 0 {name=l211 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1320 -40 0 1 {name=l212 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 -10 0 1 {name=l213 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1520 -40 0 0 {name=CP
+C {lab_pin.sym} 660 90 0 1 {name=l229 sig_type=std_logic lab=CNT}
+C {lab_pin.sym} 620 120 0 0 {name=l230 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 660 120 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 150 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 860 120 0 0 {name=CP
 W=0.84
 L=0.25
 nf=1
@@ -966,10 +1047,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1540 -70 0 1 {name=l214 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1500 -40 0 0 {name=l215 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1540 -40 0 1 {name=l216 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1540 -10 0 1 {name=l217 sig_type=std_logic lab=CNT}
+C {lab_pin.sym} 880 90 0 1 {name=l233 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 840 120 0 0 {name=l234 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 880 120 0 1 {name=l235 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 880 150 0 1 {name=l236 sig_type=std_logic lab=CNT}
 C {ipin.sym} 60 -1300 0 0 {name=p1 lab=FIRE}
 C {ipin.sym} 60 -1260 0 0 {name=p2 lab=PD}
 C {opin.sym} 60 -1220 0 0 {name=p3 lab=PHI1}
