@@ -805,20 +805,23 @@ PART_SIZES = {"nfet_01v8": SIZE_KEYS, "pfet_01v8": SIZE_KEYS, "res_xhigh_po": ("
               "cap_mim_m3_1": ("W", "L")}
 PART_COUNT = {"nfet_01v8": "mult", "pfet_01v8": "mult", "res_xhigh_po": "mult", "cap_mim_m3_1": "MF"}
 TIMING_RESISTOR, TIMING_CAPACITOR, TIMING_NODE = "RT", "CT", "T"
+FILL_RESISTOR, FILL_CAPACITOR, FILL_NODE, FILL_DRIVE = "RF", "CF", "F", "FD"
 
 # each edge: the node and the devices from it to the rail, with their gate nets
 EDGES = {
     "D1 falls": ("D1", (("D1N", "RUN"),)),
-    "D2 rises": ("D2", (("D2P", "D1"),)),
-    "RDb falls": ("RDb", (("RN1", "RUN"), ("RN2", "D2"))),
-    "DRV rises": ("DRV", (("DP", "RDb"),)),
+    "FD rises": ("FD", (("GP", "D1"),)),
+    "DRV rises": ("DRV", (("RP1", "D1"), ("RP2", "D2"))),
+    "RDb falls": ("RDb", (("DN", "DRV"),)),
     "Y rises": ("Y", (("YP1", "X"), ("YP2", "DAb"))),
     "PHI2 falls": ("PHI2", (("TN", "Y"),)),
     "X rises": ("X", (("XP2", "DBb"),)),
     "Y falls": ("Y", (("YN1", "X"),)),
     "PHI2 rises": ("PHI2", (("TP", "Y"),)),
     "RUN falls": ("RUN", (("LN1", "Sb"), ("LN2", "X"))),
-    "RDb rises": ("RDb", (("RP1", "RUN"),)),
+    "D1 rises": ("D1", (("D1P", "RUN"),)),
+    "DRV falls": ("DRV", (("RN1", "D1"),)),
+    "RDb rises": ("RDb", (("DP", "DRV"),)),
     "READY rises": ("READY", (("MRP", "T"),)),
     "Sb falls": ("Sb", (("SN1", "START"), ("SN2", "READY"), ("SN3", "PDb"))),
     "RUN rises": ("RUN", (("LP1", "Sb"),)),
@@ -827,15 +830,24 @@ EDGES = {
     "P1b rises": ("P1b", (("FP2", "RDb"),)),
     "PHI1 falls": ("PHI1", (("ON", "P1b"),)),
 }
-DETECTORS = {"A": ("DAb", "MAN", "MAP"), "B": ("DBb", "MBN", "MBP"), "R": ("READY", "MRN", "MRP")}
+
+# each level detector: its input ramp, output, pull-down and pull-up; the edge of its output on the ramp
+DETECTORS = {
+    "A": (TIMING_NODE, "DAb", "MAN", "MAP"),
+    "B": (TIMING_NODE, "DBb", "MBN", "MBP"),
+    "R": (TIMING_NODE, "READY", "MRN", "MRP"),
+    "F": (FILL_NODE, "D2", "D2N", "D2P"),
+}
+RAMP_EDGES = {"A": "detector A", "B": "detector B", "F": "D2 falls"}
 RESET_SWITCH = ("MR", "RDb")
 
 # one retrigger period from RUN rising, and each phase as the later edge less the earlier
-LOOP = ("D1 falls", "D2 rises", "RDb falls", "DRV rises", "T to V_B", "detector B", "X rises",
-        "RUN falls", "RDb rises", "T reset", "READY rises", "Sb falls", "RUN rises")
+LOOP = ("D1 falls", "FD rises", "F to V_F", "D2 falls", "DRV rises", "T to V_B", "detector B", "X rises",
+        "RUN falls", "D1 rises", "DRV falls", "RDb rises", "T reset", "READY rises", "Sb falls", "RUN rises")
 PHASES = {
-    "fill": (("D1 falls", "D2 rises", "RDb falls", "P1b rises", "PHI1 falls"), ("P1b falls", "PHI1 rises")),
-    "spill": (("DRV rises", "T to V_A", "detector A", "Y rises", "PHI2 falls"), ("P1b rises", "PHI1 falls")),
+    "fill": (("D1 falls", "FD rises", "F to V_F", "D2 falls", "DRV rises", "RDb falls", "P1b rises", "PHI1 falls"),
+             ("P1b falls", "PHI1 rises")),
+    "spill": (("T to V_A", "detector A", "Y rises", "PHI2 falls"), ("RDb falls", "P1b rises", "PHI1 falls")),
     "transfer": (("T to V_B", "detector B", "X rises", "Y falls", "PHI2 rises"),
                  ("T to V_A", "detector A", "Y rises", "PHI2 falls")),
 }
@@ -919,12 +931,18 @@ def read_monostable(path=MONOSTABLE):
         parts[name] = Part(name, kind, sizes, int(count), nets)
 
     for name, kind, ends in ((TIMING_RESISTOR, "res_xhigh_po", {TIMING_NODE, "DRV"}),
-                             (TIMING_CAPACITOR, "cap_mim_m3_1", {TIMING_NODE, "VSS"})):
+                             (TIMING_CAPACITOR, "cap_mim_m3_1", {TIMING_NODE, "VSS"}),
+                             (FILL_RESISTOR, "res_xhigh_po", {FILL_DRIVE, FILL_NODE}),
+                             (FILL_CAPACITOR, "nfet_01v8", {FILL_NODE, "VSS"})):
         if name not in parts or parts[name].symbol != kind:
             raise ModelError(f"{path}: no {kind} named {name}")
         found = {net for pin, net in parts[name].nets.items() if pin != "B"}
         if found != ends:
             raise ModelError(f"{name} connects {sorted(map(str, found))}, expected {sorted(ends)}")
+    nets = parts[FILL_CAPACITOR].nets
+    if (nets["G"], nets["D"], nets["S"]) != (FILL_NODE, "VSS", "VSS"):
+        raise ModelError(f"{FILL_CAPACITOR}: gate on {nets['G']}, drain on {nets['D']}, source on {nets['S']}, "
+                         f"expected the gate on {FILL_NODE} and both diffusions on VSS")
     return parts
 
 
@@ -1094,6 +1112,11 @@ class Timing:
     load: float
     capacitance: float
     tau_s: float
+    fill_resistance: float
+    fill_resistance_simulator: float
+    fill_resistance_coefficient: float
+    fill_capacitance: float
+    fill_tau_s: float
     thresholds: dict
     stages: dict
     phases: dict
@@ -1114,30 +1137,37 @@ def check_conditions(corner, vdd, temperature_c):
 
 def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schematic=MONOSTABLE,
                limits=LIMITS, pdk_root=None, kit=None):
-    """R, C, time constant and retrigger period TAU_MONO of the monostable, with its phases.
+    """R, C, time constants and retrigger period TAU_MONO of the monostable, with its phases.
 
-    simulator drops the temperature coefficient of the resistor body, as ngspice does.
+    simulator drops the temperature coefficient of both resistor bodies, as ngspice does.
 
     - R and C are the kit's own expressions for the drawn W and L at the corner's R and C
-      setting. The resistor's voltage and substrate factors are taken at zero bias (about
+      setting. The resistors' voltage and substrate factors are taken at zero bias (about
       0.1 % over the ramp of T), and each element has its tc1 and tc2 about tnom.
-    - T carries the MiM, its end of the resistor's substrate capacitance, every gate on it and
-      the drain of MR, so tau = R C_T and T(t) = VDD (1 - exp(-t / tau)) from DRV rising.
+    - T carries the MiM, its end of RT's substrate capacitance, every gate on it and the drain
+      of MR, so tau = R C_T and T(t) = VDD (1 - exp(-t / tau)) from DRV rising.
+    - The fill is timed by RF into F, which carries the gate of CF, its end of RF's substrate
+      capacitance, the gates of the F inverter (D2N, D2P) and the drain of FR, which is off.
+      FR has reset F to 0 V while RUN was low, so tau_F = R_F C_F and
+      F(t) = VDD (1 - exp(-t / tau_F)) from FD rising. The gate delays of the path (D1, FD,
+      D2, DRV) are edges as below, D2 falling as the F inverter's detector delay on the ramp.
     - Every gate adds Cox Wcv Lcv and the overlap of both edges, as in strong inversion, which
-      overstates the depleted NMOS gates on T. Every diffusion adds its junction at a reverse
-      bias of VDD / 2 and the overlap of its edge.
+      overstates the depleted NMOS gates on T and the gate of CF while F is below its
+      threshold. Every diffusion adds its junction at a reverse bias of VDD / 2 and the
+      overlap of its edge.
     - Drain currents are the EKV interpolation in saturation at zero source-bulk bias,
       I = 2 n mu Cox (Weff / Leff) UT^2 ln^2(1 + exp((VGS - VT) / (2 n UT))), with
       VT = vth0 + the k3 narrow-width term + kt1 (T / Tnom - 1) and n from nfactor. Mobility
       degradation, velocity saturation, DIBL and the body effect in stacks are dropped.
-    - A detector switches where its NMOS and PMOS currents are equal with T on both gates.
-      From there the difference of the two currents, both in saturation, is integrated over
-      the ramp of T until it has moved C_out VDD / 2 on the detector's output.
+    - A detector (A, B and R on T, the F inverter on F) switches where its NMOS and PMOS
+      currents are equal with the ramp on both gates. From there the difference of the two
+      currents, both in saturation, is integrated over the ramp until it has moved
+      C_out VDD / 2 on the detector's output.
     - Every other edge is a step: its node capacitance times VDD / 2 over the on current of its
-      drive, a series stack passing 1 / sum(1 / I) of its devices' currents. The skewed delay
-      (D1N, D2P) is two such edges.
-    - MR resets T from its level when RDb rises to the threshold of detector R at MR's on
-      current, and the resistor's current is neglected against it.
+      drive, a series stack passing 1 / sum(1 / I) of its devices' currents.
+    - T rises until DRV falls and then decays through R until RDb rises. From there MR resets
+      it to the threshold of detector R at MR's on current, and the resistor's current is
+      neglected against it.
     - PHI1, PHI2 and CNT carry only the cell's own devices."""
     vdd = CORNERS.get(corner, (None, None))[0] if vdd is None else vdd
     temperature_c = CORNERS.get(corner, (None, None))[1] if temperature_c is None else temperature_c
@@ -1149,15 +1179,17 @@ def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schem
     library = read_kit(corner, pdk_root, kit, settings[corner]["res"], settings[corner]["cap"])
     temperature = temperature_c + KELVIN
 
-    resistor_part = parts[TIMING_RESISTOR]
-    resistor, ends = read_resistor(library, resistor_part.sizes["W"], resistor_part.sizes["L"],
-                                   resistor_part.count)
+    # passives
     capacitor_part = parts[TIMING_CAPACITOR]
     mim = read_mim(library, capacitor_part.sizes["W"], capacitor_part.sizes["L"], capacitor_part.count)
     passives = {TIMING_NODE: mim}
-    for pin, capacitance in zip(PARTS["res_xhigh_po"], ends):
-        net = resistor_part.nets[pin]
-        passives[net] = passives.get(net, 0.0) + capacitance
+    resistors = {}
+    for name in (TIMING_RESISTOR, FILL_RESISTOR):
+        part = parts[name]
+        resistors[name], ends = read_resistor(library, part.sizes["W"], part.sizes["L"], part.count)
+        for pin, capacitance in zip(PARTS["res_xhigh_po"], ends):
+            net = part.nets[pin]
+            passives[net] = passives.get(net, 0.0) + capacitance
 
     constants = {}
     fets = {}
@@ -1187,17 +1219,20 @@ def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schem
     for name, (net, chain) in EDGES.items():
         stages[name] = node(net) * vdd / 2 / on_current(_edge(fets, net, chain))
 
-    # ramp of T
-    r_simulator = resistor.resistance(temperature_c, simulator=True)
-    r_coefficient = resistor.resistance(temperature_c)
-    resistance = r_simulator if simulator else r_coefficient
-    capacitance = node(TIMING_NODE)
-    tau = resistance * capacitance
+    # ramps of T and F
+    views = {}
+    taus = {}
+    for name, net in ((TIMING_RESISTOR, TIMING_NODE), (FILL_RESISTOR, FILL_NODE)):
+        r_simulator = resistors[name].resistance(temperature_c, simulator=True)
+        r_coefficient = resistors[name].resistance(temperature_c)
+        views[name] = (r_simulator if simulator else r_coefficient, r_simulator, r_coefficient)
+        taus[net] = views[name][0] * node(net)
+    tau = taus[TIMING_NODE]
 
     thresholds = {}
     detectors = {}
-    for label, (output, low, high) in DETECTORS.items():
-        n, p = _edge(fets, output, ((low, TIMING_NODE),))[0], _edge(fets, output, ((high, TIMING_NODE),))[0]
+    for label, (ramp, output, low, high) in DETECTORS.items():
+        n, p = _edge(fets, output, ((low, ramp),))[0], _edge(fets, output, ((high, ramp),))[0]
 
         def excess(v, n=n, p=p):
             return n.current(v) - p.current(vdd - v)
@@ -1210,14 +1245,16 @@ def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schem
         raise ModelError(f"detector A switches at {thresholds['A']:.3f} V, not below detector B "
                          f"at {thresholds['B']:.3f} V, so the transfer never starts")
 
-    for label in ("A", "B"):
-        stages[f"T to V_{label}"] = tau * math.log(vdd / (vdd - thresholds[label]))
-        stages[f"detector {label}"] = _detector_delay(*detectors[label], thresholds[label], tau, vdd)
+    for label, edge in RAMP_EDGES.items():
+        ramp = DETECTORS[label][0]
+        stages[f"{ramp} to V_{label}"] = taus[ramp] * math.log(vdd / (vdd - thresholds[label]))
+        stages[edge] = _detector_delay(*detectors[label], thresholds[label], taus[ramp], vdd)
 
     # reset of T by MR
     switch = _edge(fets, TIMING_NODE, (RESET_SWITCH,))[0]
-    late = stages["detector B"] + stages["X rises"] + stages["RUN falls"] + stages["RDb rises"]
-    peak = vdd - (vdd - thresholds["B"]) * math.exp(-late / tau)
+    capacitance = node(TIMING_NODE)
+    late = stages["detector B"] + stages["X rises"] + stages["RUN falls"] + stages["D1 rises"] + stages["DRV falls"]
+    peak = (vdd - (vdd - thresholds["B"]) * math.exp(-late / tau)) * math.exp(-stages["RDb rises"] / tau)
     if not peak > thresholds["R"]:
         raise ModelError(f"detector R switches at {thresholds['R']:.3f} V, above the peak of T at {peak:.3f} V")
     stages["T reset"] = capacitance * (peak - thresholds["R"]) / switch.current(vdd)
@@ -1226,15 +1263,19 @@ def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schem
     phases = {name: sum(stages[item] for item in later) - sum(stages[item] for item in earlier)
               for name, (later, earlier) in PHASES.items()}
     phases["gap"] = tau_mono - sum(phases.values())
+    resistance, r_simulator, r_coefficient = views[TIMING_RESISTOR]
+    fill_resistance, fill_simulator, fill_coefficient = views[FILL_RESISTOR]
     return Timing(
         resistance=resistance, resistance_simulator=r_simulator, resistance_coefficient=r_coefficient,
-        mim=mim, load=capacitance - mim, capacitance=capacitance, tau_s=tau, thresholds=thresholds,
-        stages=stages, phases=phases, tau_mono_s=tau_mono,
+        mim=mim, load=capacitance - mim, capacitance=capacitance, tau_s=tau,
+        fill_resistance=fill_resistance, fill_resistance_simulator=fill_simulator,
+        fill_resistance_coefficient=fill_coefficient, fill_capacitance=node(FILL_NODE),
+        fill_tau_s=taus[FILL_NODE], thresholds=thresholds, stages=stages, phases=phases, tau_mono_s=tau_mono,
     )
 
 
 def _detector_delay(n, p, load, level, tau, vdd):
-    """Time from T crossing a detector's threshold until its output has moved VDD / 2."""
+    """Time from a ramp of time constant tau crossing a detector's threshold until its output has moved VDD / 2."""
     need = load * vdd / 2
 
     def rate(t, _):
@@ -1249,7 +1290,7 @@ def _detector_delay(n, p, load, level, tau, vdd):
     result = solve_ivp(rate, (0.0, 20 * tau), [0.0], events=reached, method="RK45",
                        rtol=1e-9, atol=need * 1e-9, max_step=tau / 100)
     if not result.t_events[0].size:
-        raise ModelError(f"the detector output does not move VDD / 2 within 20 tau of T crossing {level:.3f} V")
+        raise ModelError(f"the detector output does not move VDD / 2 within 20 tau of its ramp crossing {level:.3f} V")
     return float(result.t_events[0][0])
 
 
@@ -1272,12 +1313,15 @@ def saturation(corner="tt", vdd=None, temperature_c=None, simulator=False, monos
 
 def monostable_report(schematic=MONOSTABLE, injector=SCHEMATIC, bench=BENCH, limits=LIMITS, pdk_root=None,
                       kit=None):
-    """Tables of the monostable at each corner's own temperature and at -40 and 85 C."""
+    """Tables of the timing and fill elements and of the phases at each corner's own temperature and at -40 and 85 C."""
     conditions = [(corner, temperature) for corner, (_, own) in CORNERS.items()
                   for temperature in dict.fromkeys((own, -40.0, 85.0))]
     element = ["| corner | temperature (C) | VDD (V) | R sim (kohm) | R (kohm) | C_MiM (fF) | C_T (fF) "
                "| tau sim (ns) | tau (ns) | TAU_MONO sim (ns) | TAU_MONO (ns) | V_A, V_B, V_R (V) |",
                "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    fill = ["| corner | temperature (C) | R_F sim (kohm) | R_F (kohm) | C_F (fF) | tau_F sim (ns) | tau_F (ns) "
+            "| V_F (V) |",
+            "|---|---|---|---|---|---|---|---|"]
     phases = ["| corner | temperature (C) | resistor | fill (ns) | spill (ns) | transfer (ns) | gap (ns) "
               "| TAU_MONO (ns) | Q0 (e) | I_sat (nA) |",
               "|---|---|---|---|---|---|---|---|---|---|"]
@@ -1299,8 +1343,12 @@ def monostable_report(schematic=MONOSTABLE, injector=SCHEMATIC, bench=BENCH, lim
             f"| {corner} | {temperature:g} | {vdd:.2f} | {sim.resistance / 1e3:.1f} | {physical.resistance / 1e3:.1f} "
             f"| {sim.mim * 1e15:.2f} | {sim.capacitance * 1e15:.2f} | {sim.tau_s * 1e9:.2f} "
             f"| {physical.tau_s * 1e9:.2f} | {sim.tau_mono_s * 1e9:.2f} | {physical.tau_mono_s * 1e9:.2f} | {levels} |")
-    return (["Monostable hand model. The sim columns drop the temperature coefficient of the resistor body, "
-             "as ngspice does.", ""] + element + [""] + phases)
+        fill.append(
+            f"| {corner} | {temperature:g} | {sim.fill_resistance / 1e3:.1f} | {physical.fill_resistance / 1e3:.1f} "
+            f"| {sim.fill_capacitance * 1e15:.2f} | {sim.fill_tau_s * 1e9:.3f} | {physical.fill_tau_s * 1e9:.3f} "
+            f"| {sim.thresholds['F']:.3f} |")
+    return (["Monostable hand model. The sim columns drop the temperature coefficient of the resistor bodies, "
+             "as ngspice does.", ""] + element + [""] + fill + [""] + phases)
 
 
 def main(argv=None):
@@ -1320,7 +1368,8 @@ def main(argv=None):
     parser.add_argument("--pdk-root", help="kit root, $PDK_ROOT by default")
     parser.add_argument("--kit", help="kit name, $PDK by default")
     parser.add_argument("--monostable", action="store_true",
-                        help="print R, C, tau, TAU_MONO and the saturation current at every corner and at -40 and 85 C")
+                        help="print R, C and tau of both RC elements, TAU_MONO and the saturation current "
+                             "at every corner and at -40 and 85 C")
     parser.add_argument("--monostable-schematic", default=str(MONOSTABLE))
     parser.add_argument("--limits", default=str(LIMITS), help="locked limits that give the corners' R and C settings")
     args = parser.parse_args(argv)
