@@ -40,38 +40,51 @@ tests/test_model.py compares the card constants, the barrier levels, every part 
 
 ## Monostable model
 
-The same file models the retrigger period TAU_MONO of the monostable and the saturation current Q0 / TAU_MONO of eq. (7). Device sizes and nets are read from blocks/monostable/monostable.sch. R of the timing resistor RT (res_xhigh_po) and C of the MiM CT (cap_mim_m3_1) are the kit's own expressions from models_resistors.spice and models_capacitors.spice, evaluated for the drawn W and L with the parameters_res and parameters_cap files of the corner's R and C setting in signoff/pixel.limits.toml (nom at tt, high at ss, low at ff). The resistor carries the tc1 and tc2 of its body and heads about tnom = 25 C. ngspice drops the body's coefficient because the body resistance is an expression, so the model also gives a simulator's view in which only the heads keep theirs. The body coefficient is -2.47e-3 per K, which makes R 17.2 % higher at -40 C and 13.9 % lower at 85 C than ngspice shows.
+The same file models the retrigger period TAU_MONO of the monostable and the saturation current Q0 / TAU_MONO of eq. (7). Device sizes and nets are read from blocks/monostable/monostable.sch. R of the timing resistor RT and of the fill resistor RF (both res_xhigh_po) and C of the MiM CT (cap_mim_m3_1) are the kit's own expressions from models_resistors.spice and models_capacitors.spice, evaluated for the drawn W and L with the parameters_res and parameters_cap files of the corner's R and C setting in signoff/pixel.limits.toml (nom at tt, high at ss, low at ff). Both resistors carry the tc1 and tc2 of their bodies and heads about tnom = 25 C. ngspice drops the body's coefficient because the body resistance is an expression, so the model also gives a simulator's view in which only the heads keep theirs. The body coefficient is -2.47e-3 per K, which makes R 17.2 % higher at -40 C and 13.8 % lower at 85 C than ngspice shows.
 
-The timing node T carries the MiM, one end of the resistor's substrate capacitance, the gates of the three detectors and the drain of MR, so tau = R * C_T. TAU_MONO is the sum of the edges of one period from RUN rising: the skewed delay (D1 falls through D1N, D2 rises through D2P), RDb and DRV, the ramp of T to the threshold of detector B, the detector's own delay on that ramp, the latch reset through X, RUN and RDb, the reset of T by MR down to the threshold of detector R, and the latch set through READY, Sb and RUN. Fill, spill, transfer and the gap to the next fill are the differences of the same edges. The saturation current takes Q0 from the injector model at the spill and transfer that the monostable model gives at the same condition.
+The timing node T carries the MiM, one end of RT's substrate capacitance, the gates of the three detectors and the drain of MR, so tau = R * C_T. The fill node F carries the gate of CF (an nfet_01v8 used as a capacitor, 34 fF of the 37 fF on F at tt), one end of RF's substrate capacitance, the gates of the F inverter (D2N, D2P) and the drain of FR, so tau_F = R_F * C_F. FR holds F at 0 V while RUN is low.
+
+TAU_MONO is the sum of the edges of one period from RUN rising:
+
+- D1 falling and FD rising
+- the ramp of F through RF to the threshold of the F inverter, and that inverter's own delay on the ramp (D2 falling)
+- DRV rising through the NOR of D1 and D2
+- the ramp of T to the threshold of detector B, and the detector's own delay on that ramp
+- the latch reset through X and RUN, then D1 rising, DRV falling and RDb rising
+- the reset of T by MR down to the threshold of detector R
+- the latch set through READY, Sb and RUN
+
+Fill, spill, transfer and the gap to the next fill are the differences of the same edges. PHI1 falls through the NAND of RUN and RDb after RDb falls, and the spill runs from there while T ramps from DRV rising. The saturation current takes Q0 from the injector model at the spill and transfer that the monostable model gives at the same condition.
 
 The monostable model makes the following approximations:
 
-- Every gate adds Cox * Wcv * Lcv and the overlap of both edges, as in strong inversion. This overstates the NMOS gates on T, which are depleted for most of the ramp (MBN alone adds 19 fF of the 88 fF on T at tt).
+- Every gate adds Cox * Wcv * Lcv and the overlap of both edges, as in strong inversion. This overstates the NMOS gates on T, which are depleted for most of the ramp (MBN alone adds 16 fF of the 85 fF on T at tt), and the gate of CF until F reaches its threshold.
 - Every diffusion adds its junction at a reverse bias of VDD / 2 and the overlap of its edge.
 - Drain currents are the EKV interpolation in saturation, I = 2 n mu Cox (Weff / Leff) UT^2 ln^2(1 + exp((VGS - VT) / (2 n UT))), with VT from vth0, the k3 narrow-width term and kt1, and n from nfactor, all at zero source-bulk bias. Mobility degradation, velocity saturation and DIBL are dropped.
-- A detector switches where its NMOS and PMOS currents are equal with T on both gates. Its delay is the time for the difference of the two currents to move its output by VDD / 2 while T keeps ramping.
+- A detector (A, B and R on T, the F inverter on F) switches where its NMOS and PMOS currents are equal with the ramp on both gates. Its delay is the time for the difference of the two currents to move its output by VDD / 2 while the ramp goes on.
 - Every other edge is a step input. Its delay is the node capacitance times VDD / 2 over the on current of its drive, and a series stack passes 1 / sum(1 / I) of its devices' currents.
-- MR discharges T at its on current, and the resistor's current is neglected against it.
-- The resistor's voltage and substrate factors are taken at zero bias (about 0.1 % over the ramp), and PHI1, PHI2 and CNT carry only the cell's own devices.
+- F starts each fill from 0 V, and T and F rise as single RC ramps from the midpoint of DRV and FD.
+- T stops rising when DRV falls and decays through RT until RDb rises. MR then discharges T at its on current, and the resistor's current is neglected against it.
+- The resistors' voltage and substrate factors are taken at zero bias (about 0.1 % over the ramp), and PHI1, PHI2 and CNT carry only the cell's own devices.
 
-`make model MODEL_ARGS=--monostable` prints R, C, tau, TAU_MONO, the phases and the saturation current at every corner and at -40 and 85 C, with the resistor's coefficient and in the simulator's view. In the simulator's view the model lies within 5 % of the monostable bench on the schematic (`signoff sim signoff/pixel.toml monostable --schematic`):
+`make model MODEL_ARGS=--monostable` prints R, C and tau of both RC elements, TAU_MONO, the phases and the saturation current at every corner and at -40 and 85 C, with the resistors' coefficient and in the simulator's view. In the simulator's view the model lies within 6 % of the monostable bench on the schematic (`signoff sim signoff/pixel.toml monostable --schematic`, run with RT at 0.35/28.0 um, RF at 0.35/20 um and MBN at 0.42/4.4 um):
 
-| corner | R model, bench (kohm) | C_MiM model, bench (fF) | TAU_MONO model, bench (ns) |
-|---|---|---|---|
-| tt, 27 C | 249.1, 249.08 | 53.29, 53.29 | 22.15, 22.72 |
-| ss, 85 C | 286.4, 286.42 | 62.55, 62.55 | 30.75, 32.30 |
-| ff, -40 C | 211.7, 211.72 | 44.99, 44.99 | 15.73, 15.62 |
-
-The split between spill and transfer is less certain than their sum. At tt the model gives 13.76 and 4.09 ns against 11.91 and 5.93 ns on the bench, and the saturation current inherits this through Q0, which is 1953 e at the model's phases and 2094 e at the bench's. With the resistor's coefficient applied the model gives:
-
-| condition | TAU_MONO sim (ns) | TAU_MONO (ns) | Q0 (e) | Q0 / TAU_MONO (nA) |
+| corner | R model, bench (kohm) | C_MiM model, bench (fF) | fill model, bench (ns) | TAU_MONO model, bench (ns) |
 |---|---|---|---|---|
-| tt, 27 C | 22.15 | 22.08 | 1955 | 14.19 |
-| tt, -40 C | 21.92 | 24.37 | 2042 | 13.43 |
-| tt, 85 C | 23.09 | 20.81 | 1905 | 14.67 |
-| ss, 85 C | 30.75 | 27.74 | 1948 | 11.25 |
-| ss, -40 C | 32.53 | 36.20 | 2080 | 9.21 |
-| ff, -40 C | 15.73 | 17.48 | 2006 | 18.39 |
-| ff, 85 C | 17.82 | 16.10 | 1875 | 18.67 |
+| tt, 27 C | 206.3, 206.30 | 53.29, 53.29 | 2.94, 2.95 | 17.87, 18.58 |
+| ss, 85 C | 237.2, 237.22 | 62.55, 62.55 | 3.88, 4.10 | 24.33, 25.86 |
+| ff, -40 C | 175.4, 175.36 | 44.99, 44.99 | 2.20, 2.15 | 12.88, 13.15 |
 
-tests/test_model.py works R at every corner and at -40 and 85 C, C of the MiM, C_T, tau and the threshold of detector B from card numbers written in the test. It works every edge of the period from the sizes written in the test and the card constants as read, and the saturation current from the model's Q0 and TAU_MONO. The test schematic is written from the same sizes and checked against the committed one. It compares R, C and TAU_MONO of the committed schematic with the bench figures above, and requires TAU_MONO within 15 %. That tolerance leaves room for the approximations and still catches a factor of 2, a lost fill delay (a sixth of the period) or the gates on T (a third of C_T).
+The split between spill and transfer is less certain than their sum. At tt the model gives 11.25 and 2.82 ns against 10.33 and 4.55 ns on the bench, and the saturation current inherits this through Q0, which is 1978 e at the model's phases and 2123 e at the bench's. With the resistors' coefficient applied the model gives:
+
+| condition | TAU_MONO sim (ns) | TAU_MONO (ns) | fill (ns) | Q0 (e) | Q0 / TAU_MONO (nA) |
+|---|---|---|---|---|---|
+| tt, 27 C | 17.87 | 17.80 | 2.93 | 1979 | 17.81 |
+| tt, -40 C | 17.92 | 20.24 | 3.49 | 2026 | 16.04 |
+| tt, 85 C | 18.48 | 16.37 | 2.55 | 1954 | 19.12 |
+| ss, 85 C | 24.33 | 21.52 | 3.45 | 1982 | 14.76 |
+| ss, -40 C | 26.29 | 29.76 | 5.20 | 2037 | 10.97 |
+| ff, -40 C | 12.88 | 14.52 | 2.48 | 2013 | 22.21 |
+| ff, 85 C | 14.28 | 12.71 | 1.91 | 1938 | 24.43 |
+
+tests/test_model.py works R of RT and RF at every corner and at -40 and 85 C, C of the MiM, C_T, C_F, both time constants and the threshold of detector B from card numbers written in the test. It works every edge of the period, including the ramp of F and the delay of the F inverter, from the sizes written in the test and the card constants as read, and the saturation current from the model's Q0 and TAU_MONO. The test schematic is written from its own sizes and compared with the committed one by devices, kinds and nets only, because the sizes are retuned on the extracted layout. The committed schematic is compared with the bench figures above, which must be recorded again whenever its sizes change. R and C must agree within 0.1 %, and TAU_MONO and the fill within 15 %. That tolerance leaves room for the approximations and still catches a factor of 2, a lost fill delay (which leaves TAU_MONO 16 to 19 % short), the gates on T (a third of C_T) or a fill without CF (0.84 ns against 2.95 ns at tt).
