@@ -12,7 +12,7 @@ SCRIPT = ROOT / "blocks/monostable/layout.py"
 SYMBOL = ROOT / "blocks/monostable/monostable.sym"
 
 # the schematic's MOS devices, fingers merged; the resistor and the MiM array come on top
-MOS_DEVICES = 53
+MOS_DEVICES = 57
 
 
 def load(text=None, name="monostable_layout"):
@@ -45,8 +45,14 @@ def test_ports_in_symbol_order(cell):
 
 def test_internal_nets_labelled(cell):
     internal = {text: layer for text, layer, _, index in cell.labels if index is None}
-    assert set(internal) == {"T", "RUN", "DRV"}
+    assert set(internal) == {"T", "RUN", "DRV", "F", "FD"}
     assert all(layer.startswith("metal") for layer in internal.values())
+
+
+def test_resistor_ends_stay_out_of_the_channel(layout, cell):
+    """the channel is metal1, row A's free side metal2"""
+    internal = {text: layer for text, layer, _, index in cell.labels if index is None}
+    assert all(internal[net] == "metal2" for net in layout.LOCAL)
 
 
 def test_tables_are_one_netlist(layout):
@@ -57,30 +63,59 @@ def test_tables_are_one_netlist(layout):
     assert len(outputs) == len(set(outputs))
     driven = set(outputs) | {"FIRE", "PD"}
     assert {net for row in rows for net in row[3]} <= driven
-    count = {"inverter": lambda args: 2, "switch": lambda args: 1, "nand": lambda args: 2 * args[0],
-             "nor": lambda args: 2 * args[0]}
+    count = {"inverter": lambda args: 2, "switch": lambda args: 1, "capacitor": lambda args: 1,
+             "nand": lambda args: 2 * args[0], "nor": lambda args: 2 * args[0]}
     assert sum(count[row[1]](row[2]) for row in rows) == MOS_DEVICES
 
 
 def test_retuned_sizes_at_the_top():
     text = SCRIPT.read_text()
     constants = re.findall(r"^([A-Z_]+) = ([0-9.]+)$", text, re.M)[:3]
-    assert [name for name, _ in constants] == ["RESISTOR_LENGTH", "FILL_DELAY_LENGTH", "DETECTOR_LENGTH"]
+    assert [name for name, _ in constants] == ["RESISTOR_LENGTH", "FILL_RESISTOR_LENGTH", "DETECTOR_LENGTH"]
 
 
-@pytest.mark.parametrize("old, new", [
-    ('("START", "READY", "PDb")', '("FIREb", "READY", "PDb")'),
-    ("RESISTOR_LENGTH = 33.8", "RESISTOR_LENGTH = 74.0"),
-    ("FILL_DELAY_LENGTH = 3.7", "FILL_DELAY_LENGTH = 5.0"),
-    ("DETECTOR_LENGTH = 5.4", "DETECTOR_LENGTH = 7.0"),
-    ("DETECTOR_LENGTH = 5.4", "DETECTOR_LENGTH = 4.0"),
-])
-def test_patched_scripts_still_route(old, new):
+def patched(name, value):
+    """the script with one constant's line changed, which must occur exactly once"""
     text = SCRIPT.read_text()
-    assert text.count(old) == 1
-    module = load(text.replace(old, new), "monostable_patched")
+    line = re.compile(rf"^{name} = [0-9.]+$", re.M)
+    assert len(line.findall(text)) == 1
+    return line.sub(f"{name} = {value}", text)
+
+
+def test_wrong_edge_patch_is_one_line():
+    text = SCRIPT.read_text()
+    assert text.count('("START", "READY", "PDb")') == 1
+    module = load(text.replace('("START", "READY", "PDb")', '("FIREb", "READY", "PDb")'), "monostable_patched")
     cell = module.draw()
     assert [text for text, _, _, index in cell.labels if index] == list(module.PORTS)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("RESISTOR_LENGTH", 120.0),
+    ("RESISTOR_LENGTH", 10.0),
+    ("FILL_RESISTOR_LENGTH", 60.0),
+    ("FILL_RESISTOR_LENGTH", 5.0),
+    ("DETECTOR_LENGTH", 7.0),
+    ("DETECTOR_LENGTH", 2.0),
+])
+def test_patched_scripts_still_route(name, value):
+    module = load(patched(name, value), "monostable_patched")
+    cell = module.draw()
+    assert [text for text, _, _, index in cell.labels if index] == list(module.PORTS)
+
+
+def test_resistor_too_long_for_the_legs_refused(layout):
+    with pytest.raises(LayoutError, match="needs more than 40 legs"):
+        layout.resistor_legs(400.0, 8000)
+    assert layout.resistor_legs(layout.RESISTOR_LENGTH, 8000) % 2 == 0
+
+
+def test_capacitor_drains_on_vss(layout):
+    cell = layout.Layout("t")
+    gate = cell.put(layout.capacitor, (0.5, 2.0), 4, room=layout.ROOM)
+    out, rail = gate["output"], gate["vss"]
+    column = [box for layer, *box in cell.cell.shapes if layer == "metal1" and box[0] == out[0] and box[2] == out[2]]
+    assert any(box[1] <= rail[3] and box[3] >= out[3] for box in column)
 
 
 def test_wrong_edge_moves_the_start_input_to_fireb(layout):
@@ -157,19 +192,33 @@ def test_channel_constraint_both_orders(layout):
     assert tracks["up"] < tracks["down"]
 
 
-@pytest.mark.parametrize("span, pins", [((0, 275), []), ((0, 20000), list(range(-20000, 40000, 300)))])
-def test_array_without_a_landing_refused(layout, span, pins):
+@pytest.mark.parametrize("track, pins", [((0, 9800, 275, 10060), []),
+                                         ((0, 9800, 20000, 10060), list(range(-20000, 40000, 300)))])
+def test_array_without_a_landing_refused(layout, track, pins):
     with pytest.raises(LayoutError, match="no place on T's track"):
-        layout.place_array(layout.Layout("t"), 10000, span, pins, [], 0)
+        layout.place_array(layout.Layout("t"), 10000, track, pins, [])
 
 
 def test_array_ground_drop_crosses_no_track(layout):
-    """T's own track counts: a drop inside its span would short the plates"""
+    """a track below the pads counts, and so does T's own: a drop inside its span would short the plates"""
+    track = (0, 9800, 8000, 10060)
     with pytest.raises(LayoutError, match="no place on T's track"):
-        layout.place_array(layout.Layout("t"), 10000, (0, 8000), [], [(0, 20000, 0)], 0)
-    layout.place_array(layout.Layout("t"), 10000, (0, 8000), [], [(0, 8000, 0)], 0)
+        layout.place_array(layout.Layout("t"), 10000, track, [], [(0, 2000, 20000, 2260)])
+    with pytest.raises(LayoutError, match="no place on T's track"):
+        layout.place_array(layout.Layout("t"), 10000, (0, 9800, 10000, 10060), [], [(10140, 2000, 30000, 2260)])
+    layout.place_array(layout.Layout("t"), 10000, track, [], [])
+
+
+@pytest.mark.parametrize("gap, moved", [(139, True), (140, False)])
+def test_array_plate_clears_a_track_at_its_height(layout, gap, moved):
+    """another track level with the top plate's pad, ending just short of the pad's first place"""
+    track = (0, 9800, 8000, 10060)
+    first = layout.place_array(layout.Layout("probe"), 10000, track, [], [])[0]
+    other = (-4000, 9400, first[0] - gap, 9660)
+    plate, _ = layout.place_array(layout.Layout("t"), 10000, track, [], [other])
+    assert (plate[0] > first[0]) == moved
 
 
 def test_array_lands_on_t(layout):
-    plate, ground = layout.place_array(layout.Layout("t"), 10000, (0, 20000), [], [], 0)
+    plate, ground = layout.place_array(layout.Layout("t"), 10000, (0, 9800, 20000, 10060), [], [])
     assert plate[0] >= 0 and plate[3] == ground[3] == 10000 and ground[0] > plate[2]

@@ -8,11 +8,12 @@ from primitives import Cell, LayoutError, drawn, inverter, layout_main, mim_arra
 from primitives import xhigh_resistor  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.logic import EDGE  # noqa: E402
+from primitives.passives import GAP as LEG_GAP  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
 RESISTOR_LENGTH = 28.0
-FILL_DELAY_LENGTH = 2.2
+FILL_RESISTOR_LENGTH = 20.0
 DETECTOR_LENGTH = 4.4
 
 RESISTOR_WIDTH = 0.35
@@ -29,40 +30,43 @@ ROOM = (0.84, 0.84)
 # gates by row, left to right, each named after its nfet: kind, sizes, input nets (a stack's from the
 # output), output net, and whether it is mirrored so that its output lies at its right end
 ROW_A = (
-    ("xdn", "inverter", (LOGIC_N, LOGIC_P), ("RDb",), "DRV", False),
+    ("xgn", "inverter", (LOGIC_N, LOGIC_P), ("D1",), "FD", False),
+    ("xfr", "switch", (STACK_N, 1), ("D1",), "F", False),
+    ("xd2n", "inverter", (LOGIC_N, LOGIC_P), ("F",), "D2", True),
+    ("xcf", "capacitor", ((0.5, 2.0), 4), ("F",), "VSS", False),
+    ("xrn", "nor", (2, LOGIC_N, LOGIC_P), ("D1", "D2"), "DRV", True),
+    ("xdn", "inverter", (DRIVER_N, LOGIC_P), ("DRV",), "RDb", True),
     ("xmr", "switch", ((0.5, 0.15), 4), ("RDb",), "T", False),
     ("xmrn", "inverter", ((0.63, 0.15, 2), (0.84, 0.25)), ("T",), "READY", True),
     ("xman", "inverter", ((0.42, 1.0), (0.42, 1.0)), ("T",), "DAb", True),
     ("xmbn", "inverter", ((0.42, DETECTOR_LENGTH), (0.63, 0.25, 2)), ("T",), "DBb", False),
-    ("xbn", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", True),
-    ("xpn", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", True),
-    ("xd1n", "inverter", ((0.42, FILL_DELAY_LENGTH), LOGIC_P), ("RUN",), "D1", False),
-    ("xin", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", True),
 )
 ROW_B = (
-    ("xrn", "nand", (2, STACK_N, LOGIC_P), ("RUN", "D2"), "RDb", False),
-    ("xfn", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", False),
-    ("xon", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", False),
-    ("xyn", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", False),
-    ("xxn", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", False),
-    ("xsn", "nand", (3, STACK_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", True),
-    ("xln", "nand", (2, STACK_N, LOGIC_P), ("Sb", "X"), "RUN", False),
     ("xtn", "inverter", (DRIVER_N, DRIVER_P), ("Y",), "PHI2", False),
     ("xcn", "inverter", (LOGIC_N, LOGIC_P), ("Y",), "CNT", False),
-    ("xd2n", "inverter", ((0.84, 0.15), (0.42, 3.0)), ("D1",), "D2", False),
+    ("xon", "inverter", (DRIVER_N, DRIVER_P), ("P1b",), "PHI1", False),
+    ("xd1n", "inverter", (LOGIC_N, LOGIC_P), ("RUN",), "D1", False),
+    ("xfn", "nand", (2, LOGIC_N, LOGIC_P), ("RUN", "RDb"), "P1b", False),
+    ("xyn", "nor", (2, LOGIC_N, LOGIC_P), ("X", "DAb"), "Y", False),
+    ("xln", "nand", (2, STACK_N, LOGIC_P), ("Sb", "X"), "RUN", True),
+    ("xsn", "nand", (3, STACK_N, LOGIC_P), ("START", "READY", "PDb"), "Sb", False),
+    ("xbn", "inverter", (LOGIC_N, LOGIC_P), ("FIREb",), "START", False),
+    ("xpn", "inverter", (LOGIC_N, LOGIC_P), ("PD",), "PDb", False),
+    ("xin", "inverter", (LOGIC_N, LOGIC_P), ("FIRE",), "FIREb", False),
+    ("xxn", "nand", (3, LOGIC_N, LOGIC_P), ("RUN", "DBb", "PDb"), "X", True),
 )
-KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch}
 
-# T and DRV keep out of the channel, on row A's free side up to the resistor's heads
-LOCAL = ("T", "DRV")
+# the slow ramps and the resistors' ends keep out of the channel, on row A's free side up to the heads
+LOCAL = ("T", "DRV", "F", "FD")
 PORTS = ("FIRE", "PD", "PHI1", "PHI2", "CNT", "VDD", "VSS")
+INTERNAL = ("T", "DRV", "F", "FD", "RUN")
 
 SPACE = rule("met1.2")
 TRACK = VIA
 TRACK_PITCH = TRACK + SPACE
 STUB = 140  # met2.1
 PIN_PITCH = VIA + SPACE
-FREE_LEVELS = (3, 4)
+FREE_LEVELS = (4, 4)
 MAX_LEGS = 40
 
 
@@ -72,6 +76,17 @@ def nm(box):
 
 def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
+
+
+def capacitor(cell, nfet, fingers, room=None, x=0.0, y=0.0, mirror_x=False, mirror_y=False):
+    """nfet gate capacitor: a switch whose drains drop on metal1 to its own VSS rail"""
+    gate = switch(cell, nfet, fingers, room, x, y, mirror_x, mirror_y)
+    out, rail = gate["output"], gate["vss"]
+    cell.paint("metal1", out[0], rail[1], out[2], out[3])
+    return gate
+
+
+KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch, "capacitor": capacitor}
 
 
 class Layout:
@@ -98,6 +113,14 @@ class Layout:
         self.paint("metal1", *box)
         self.paint("metal2", *box)
         return box
+
+    def head_via(self, cx, cy):
+        """via1 on a resistor's head, its metal1 grown along the head and its metal2 across, to keep clear
+        of the VDD join beside it and of the track below"""
+        half = VIA // 2
+        self.paint("via1", cx - half, cy - half, cx + half, cy + half)
+        self.paint("metal1", cx - half, cy - half - VIA_EXTRA, cx + half, cy + half + VIA_EXTRA)
+        self.paint("metal2", cx - half - VIA_EXTRA, cy - half, cx + half + VIA_EXTRA, cy + half)
 
     def label(self, text, layer, box, port=True):
         self.cell.label(text, layer, to_um(box), port=port)
@@ -267,20 +290,30 @@ def draw_free_side(lay, pins, tracks, spans, sign):
     return boxes
 
 
-def resistor_legs(height):
+def resistor_legs(length, height):
     """the fewest even legs, heads together at one end, whose serpentine is no taller than height"""
     for legs in range(2, MAX_LEGS + 1, 2):
-        probe = drawn(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs)[1]
+        probe = drawn(xhigh_resistor, RESISTOR_WIDTH, length, legs)[1]
         if to_nm(probe["bbox"][3]) <= height:
-            return legs, nm(probe["bbox"])
-    raise LayoutError(f"a {RESISTOR_LENGTH} um resistor needs more than {MAX_LEGS} legs to fit {height / 1000} um")
+            return legs
+    raise LayoutError(f"a {length} um resistor needs more than {MAX_LEGS} legs to fit {height / 1000} um")
 
 
-def place_array(lay, top, span, pins, free, level):
+def row_width(row):
+    gates = place_row(Layout("probe"), row, 0, 0)[0]
+    return max(gate["bbox"][2] for gate in gates.values())
+
+
+def clash(box, other):
+    return (box[0] - SPACE < other[2] and other[0] < box[2] + SPACE
+            and box[1] - SPACE < other[3] and other[1] < box[3] + SPACE)
+
+
+def place_array(lay, top, track, pins, others):
     """the MiM array turned half round under top, so that both via2 landings lie on its upper edge: the
-    top plate's pad over T's track (span, at level), clear of the tracks farther out, and the bottom
-    plate's pad where a metal2 drop to row A's VSS rail passes no pin and no free-side track (free holds
-    (x0, x1, level) of every track, T's too). Returns the two pads."""
+    top plate's pad joined on metal2 to T's track (a box) clear of the other tracks, and the bottom
+    plate's pad where a metal2 drop to row A's VSS rail passes no pin and no track, T's included.
+    others holds the boxes of every other track on row A's free side. Returns the two pads."""
     probe = {key: nm(value) for key, value in drawn(mim_array, MIM_UNIT, MIM_UNIT, 2, 1)[1].items()
              if key in ("top", "bottom", "bbox")}
     width, height = probe["bbox"][2], probe["bbox"][3]
@@ -288,18 +321,20 @@ def place_array(lay, top, span, pins, free, level):
     def turned(box, x):
         return (x + width - box[2], top - box[3], x + width - box[0], top - box[1])
 
-    for x in range(span[0], span[1], 10):
+    for x in range(track[0], track[2], 10):
         plate, ground = turned(probe["top"], x), turned(probe["bottom"], x)
-        if plate[0] < span[0] or plate[2] > span[1]:
+        if plate[0] < track[0] or plate[2] > track[2]:
+            continue
+        joint = (plate[0], min(plate[1], track[1]), plate[2], max(plate[3], track[3]))
+        if any(clash(joint, other) for other in others):
             continue
         middle = (ground[0] + ground[2]) // 2
         if any(abs(middle - pin) < (ground[2] - ground[0]) // 2 + SPACE + VIA // 2 for pin in pins):
             continue
-        if any(a - SPACE < ground[2] and ground[0] < b + SPACE for a, b, _ in free):
-            continue
-        if any(a - SPACE < plate[2] and plate[0] < b + SPACE and track > level for a, b, track in free):
+        if any(a - SPACE < ground[2] and ground[0] < b + SPACE for a, _, b, _ in others + [track]):
             continue
         pads = lay.put(mim_array, MIM_UNIT, MIM_UNIT, 2, 1, x=x + width, y=top, mirror_x=True, mirror_y=True)
+        lay.paint("metal2", *joint)
         return pads["top"], pads["bottom"]
     raise LayoutError("no place on T's track for the MiM array's top-plate landing")
 
@@ -307,50 +342,59 @@ def place_array(lay, top, span, pins, free, level):
 def draw(name="monostable"):
     lay = Layout(name)
     height = to_nm(drawn(inverter, LOGIC_N, LOGIC_P, room=ROOM)[1]["bbox"][3])
-    probe_a = place_row(Layout("probe"), ROW_A, 0, 0)[1]
-    probe_b = place_row(Layout("probe"), ROW_B, 0, 0)[1]
+
+    # the shorter row ends under the longer one's right end, where the nets between the rows meet
+    width_a, width_b = row_width(ROW_A), row_width(ROW_B)
+    shift_a, shift_b = max(0, width_b - width_a), max(0, width_a - width_b)
+    probe_a = place_row(Layout("probe"), ROW_A, shift_a, 0)[1]
+    probe_b = place_row(Layout("probe"), ROW_B, shift_b, 0)[1]
     count = route(probe_a, probe_b, {})[1][1]
     top = 2 * height + SPACE + count * TRACK_PITCH
 
-    # the resistor at the left edge, upside down so that both heads lie at the top beside row A's free
-    # side, and as high as row A's well reaches; its right head is T's
+    # both resistors at the left edge, upside down so that their heads lie at the top beside row A's
+    # free side, and as high as row A's well reaches: the fill resistor from FD to F, then the timing
+    # resistor from DRV to T
     ceiling = top + rule("difftap.8")
-    legs, probe = resistor_legs(ceiling)
-    resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, RESISTOR_LENGTH, legs, y=ceiling, mirror_y=True)
-    drv_pad, t_pad = resistor["ends"]
+    heads, x = {}, 0
+    for length, nets in ((FILL_RESISTOR_LENGTH, ("FD", "F")), (RESISTOR_LENGTH, ("DRV", "T"))):
+        legs = resistor_legs(length, ceiling)
+        resistor = lay.put(xhigh_resistor, RESISTOR_WIDTH, length, legs, x=x, y=ceiling, mirror_y=True)
+        heads.update(zip(nets, resistor["ends"]))
+        x = resistor["bbox"][2] + LEG_GAP
 
-    # VDD joins its rails on metal1, VSS on metal2, between the resistor and the rows
-    vdd_x = t_pad[2] + SPACE
+    # VDD joins its rails on metal1, VSS on metal2, between the resistors and the rows
+    vdd_x = heads["T"][2] + SPACE
     vss_x = vdd_x + VIA + SPACE + VIA_EXTRA
-    left = max(probe[2] + rule("poly.9") - EDGE, vss_x + VIA + SPACE)
+    left = max(resistor["bbox"][2] + rule("poly.9") - EDGE, vss_x + VIA + SPACE)
     left = -(-left // 10) * 10
 
     # row B on the bottom edge, the channel over it, row A over the channel
-    far = {"T": [(centre(t_pad)[0] - left, "upper")], "DRV": [(centre(drv_pad)[0] - left, "upper")]}
+    far = {net: [(centre(pad)[0] - left, "upper")] for net, pad in heads.items()}
     sides, (tracks, channel_count, spans) = route(probe_a, probe_b, far)
     if channel_count != count:
-        raise LayoutError(f"the resistor's stubs moved a net into the channel ({count} to {channel_count} tracks)")
+        raise LayoutError(f"the resistors' stubs moved a net into the channel ({count} to {channel_count} tracks)")
     sides = {side: (found[0], {net: (a + left, b + left) for net, (a, b) in found[1].items()})
              for side, found in sides.items()}
     spans = {net: (a + left, b + left) for net, (a, b) in spans.items()}
     row_a = height + SPACE + count * TRACK_PITCH
-    gates_b, pins_b = place_row(lay, ROW_B, left, 0)
-    gates_a, pins_a = place_row(lay, ROW_A, left, row_a)
+    gates_b, pins_b = place_row(lay, ROW_B, left + shift_b, 0)
+    gates_a, pins_a = place_row(lay, ROW_A, left + shift_a, row_a)
     channel = draw_channel(lay, pins_a, pins_b, tracks, spans, row_a)
     upper = draw_free_side(lay, pins_a, *sides["upper"], 1)
     lower = draw_free_side(lay, pins_b, *sides["lower"], -1)
 
-    # T and DRV up from their tracks to the resistor's heads
-    for net, pad in (("T", t_pad), ("DRV", drv_pad)):
-        x, y = centre(pad)
-        lay.paint("metal2", x - VIA // 2, upper[net][3], x + VIA // 2, y)
-        lay.via(x, y)
+    # the resistors' ends up from their tracks to the heads; T's track lies level with its head
+    for net, pad in heads.items():
+        x = centre(pad)[0]
+        y = max(centre(pad)[1], centre(upper[net])[1])
+        lay.paint("metal2", x - VIA // 2 - VIA_EXTRA, upper[net][3], x + VIA // 2 + VIA_EXTRA, y)
+        lay.head_via(x, y)
 
     # the rails: VDD on metal1 from row B's top rail to row A's, VSS on metal2 from the bottom rail to row A's
-    vss_b = (vss_x, 0, left, PAD)
-    vdd_b = (vdd_x, height - PAD, left, height)
-    vss_a = (vss_x, row_a, left, row_a + PAD)
-    vdd_a = (vdd_x, top - PAD, left, top)
+    vss_b = (vss_x, 0, left + shift_b, PAD)
+    vdd_b = (vdd_x, height - PAD, left + shift_b, height)
+    vss_a = (vss_x, row_a, left + shift_a, row_a + PAD)
+    vdd_a = (vdd_x, top - PAD, left + shift_a, top)
     for rail in (vss_b, vdd_b, vss_a, vdd_a):
         lay.paint("metal1", *rail)
     lay.paint("metal1", vdd_x, vdd_b[1], vdd_x + VIA, vdd_a[3])
@@ -359,10 +403,8 @@ def draw(name="monostable"):
     lay.paint("metal2", low[0], low[1], low[2], high[3])
 
     # MiM array over row A, its top plate's landing on T's track, its bottom plate's dropped to VSS
-    levels, reach = sides["upper"]
-    free = [(*reach[net], level) for net, level in levels.items()]
-    plate, ground = place_array(lay, top, upper["T"][::2], [x for x, _, _ in pins_a], free, levels["T"])
-    lay.paint("metal2", plate[0], upper["T"][3], plate[2], plate[1])
+    others = [box for net, box in upper.items() if net != "T"]
+    plate, ground = place_array(lay, top, upper["T"], [x for x, _, _ in pins_a], others)
     drop = lay.via((ground[0] + ground[2]) // 2, row_a + PAD // 2, along="x")
     lay.paint("metal2", ground[0], drop[1], ground[2], ground[1])
 
@@ -374,9 +416,11 @@ def draw(name="monostable"):
         lay.label(port, "metal1", nets[port])
     lay.label("VDD", "metal1", gates_a[ROW_A[0][0]]["vdd"])
     lay.label("VSS", "metal1", gates_b[ROW_B[0][0]]["vss"])
-    lay.label("T", "metal2", upper["T"], port=False)
-    lay.label("RUN", "metal1", channel["RUN"], port=False)
-    lay.label("DRV", "metal2", upper["DRV"], port=False)
+    for net in INTERNAL:
+        if net in channel:
+            lay.label(net, "metal1", channel[net], port=False)
+        else:
+            lay.label(net, "metal2", upper.get(net) or lower[net], port=False)
     return lay.cell
 
 
