@@ -299,9 +299,33 @@ def resistor_legs(length, height):
     raise LayoutError(f"a {length} um resistor needs more than {MAX_LEGS} legs to fit {height / 1000} um")
 
 
-def row_width(row):
-    gates = place_row(Layout("probe"), row, 0, 0)[0]
-    return max(gate["bbox"][2] for gate in gates.values())
+def probe_row(row):
+    """the row's width and pins, drawn from x = 0"""
+    gates, pins = place_row(Layout("probe"), row, 0, 0)
+    return max(gate["bbox"][2] for gate in gates.values()), pins
+
+
+def shifted(pins, dx):
+    return [(x + dx, net, box) for x, net, box in pins]
+
+
+def align(row_a, row_b):
+    """offsets (row A, row B) of the shorter row under or over the longer one that need the fewest
+    channel tracks, then the least channel wire; returns the offsets and the track count"""
+    (width_a, pins_a), (width_b, pins_b) = probe_row(row_a), probe_row(row_b)
+    best = None
+    for shift in range(0, abs(width_a - width_b) + 1, 10):
+        offsets = (0, shift) if width_a >= width_b else (shift, 0)
+        try:
+            count, spans = route(shifted(pins_a, offsets[0]), shifted(pins_b, offsets[1]), {})[1][1:]
+        except LayoutError:
+            continue
+        score = (count, sum(b - a for a, b in spans.values()), shift)
+        if best is None or score < best[0]:
+            best = (score, offsets)
+    if best is None:
+        raise LayoutError("the rows route at no offset")
+    return best[1], best[0][0]
 
 
 def clash(box, other):
@@ -343,12 +367,10 @@ def draw(name="monostable"):
     lay = Layout(name)
     height = to_nm(drawn(inverter, LOGIC_N, LOGIC_P, room=ROOM)[1]["bbox"][3])
 
-    # the shorter row ends under the longer one's right end, where the nets between the rows meet
-    width_a, width_b = row_width(ROW_A), row_width(ROW_B)
-    shift_a, shift_b = max(0, width_b - width_a), max(0, width_a - width_b)
+    # the shorter row is slid along the longer one to the place that needs the fewest channel tracks
+    (shift_a, shift_b), count = align(ROW_A, ROW_B)
     probe_a = place_row(Layout("probe"), ROW_A, shift_a, 0)[1]
     probe_b = place_row(Layout("probe"), ROW_B, shift_b, 0)[1]
-    count = route(probe_a, probe_b, {})[1][1]
     top = 2 * height + SPACE + count * TRACK_PITCH
 
     # both resistors at the left edge, upside down so that their heads lie at the top beside row A's
