@@ -12,9 +12,9 @@ from primitives.passives import GAP as LEG_GAP  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
-RESISTOR_LENGTH = 28.0
-FILL_RESISTOR_LENGTH = 20.0
-DETECTOR_LENGTH = 4.4
+RESISTOR_LENGTH = 25.2
+FILL_RESISTOR_LENGTH = 18.7
+DETECTOR_LENGTH = 4.9
 
 RESISTOR_WIDTH = 0.35
 MIM_UNIT = 3.5

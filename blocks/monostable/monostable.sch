@@ -6,7 +6,7 @@ S {}
 E {}
 C {sky130_fd_pr/res_xhigh_po.sym} 200 -1000 0 0 {name=RT
 W=0.35
-L=28.0
+L=25.2
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
@@ -108,7 +108,7 @@ C {lab_pin.sym} 1540 -1000 0 1 {name=l24 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -970 0 1 {name=l25 sig_type=std_logic lab=DAb}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -1000 0 0 {name=MBN
 W=0.42
-L=4.4
+L=4.9
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -648,7 +648,7 @@ C {lab_pin.sym} 1100 -360 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1100 -330 0 1 {name=l145 sig_type=std_logic lab=FD}
 C {sky130_fd_pr/res_xhigh_po.sym} 1300 -360 0 0 {name=RF
 W=0.35
-L=20
+L=18.7
 model=res_xhigh_po
 spiceprefix=X
 mult=1}

@@ -1,7 +1,7 @@
 monostable phases, retrigger period, edge, power-down and timing element at the corner
 
 * drawn timing element, the schematic's RT and CT
-.param rt_w=0.35 rt_l=28.0 ct_w=3.5 ct_l=3.5 ct_units=2
+.param rt_w=0.35 rt_l=25.2 ct_w=3.5 ct_l=3.5 ct_units=2
 
 xdut FIRE PD PHI1 PHI2 CNT VDD 0 monostable
 xload PHI1 PHI2 VB1 VB2 INT VDD injector
