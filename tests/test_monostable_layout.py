@@ -222,3 +222,22 @@ def test_array_plate_clears_a_track_at_its_height(layout, gap, moved):
 def test_array_lands_on_t(layout):
     plate, ground = layout.place_array(layout.Layout("t"), 10000, (0, 9800, 20000, 10060), [], [])
     assert plate[0] >= 0 and plate[3] == ground[3] == 10000 and ground[0] > plate[2]
+
+
+def gates(*nets):
+    """rows of plain inverters, each given as (input, output)"""
+    return tuple((f"x{k}", "inverter", ((0.42, 0.15), (0.84, 0.25)), (a,), b, False) for k, (a, b) in enumerate(nets))
+
+
+def test_align_slides_the_shorter_row_in_both_orders(layout):
+    short, long = gates(("Q", "P")), gates(("P", "Q"), ("Q", "R"), ("R", "S"))
+    (offset_short, zero), count = layout.align(short, long)
+    assert zero == 0 and offset_short > 0
+    (zero, offset_short_again), count_again = layout.align(long, short)
+    assert zero == 0 and offset_short_again == offset_short and count_again == count
+
+
+def test_align_refuses_rows_that_route_nowhere(layout):
+    """two crossing nets over one another in rows of one width: each must take the higher track"""
+    with pytest.raises(LayoutError, match="route at no offset"):
+        layout.align(gates(("Q", "P")), gates(("P", "Q")))
