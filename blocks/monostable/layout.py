@@ -405,7 +405,7 @@ def draw(name="monostable"):
     upper = draw_free_side(lay, pins_a, *sides["upper"], 1)
     lower = draw_free_side(lay, pins_b, *sides["lower"], -1)
 
-    # the resistors' ends up from their tracks to the heads; T's track lies level with its head
+    # the resistors' ends up from their tracks to the heads; a track on the top level lies level with them
     for net, pad in heads.items():
         x = centre(pad)[0]
         y = max(centre(pad)[1], centre(upper[net])[1])
