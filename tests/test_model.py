@@ -815,10 +815,10 @@ def test_retrigger_period_by_hand(tmp_path, corner, temperature_c, simulator):
     assert result.tau_mono_s == pytest.approx(period, rel=1e-4)
 
 
-# `signoff sim signoff/pixel.toml monostable --schematic` on the schematic of commit dac7daa (RT 0.35/28.0,
-# RF 0.35/20, MBN 0.42/4.4): monostable.tau_mono_ns, fill_ns, r_kohm and c_ff
-BENCH_MONOSTABLE = {"tt": (18.5849, 2.954, 206.302, 53.29), "ss": (25.8555, 4.1007, 237.224, 62.5516),
-                    "ff": (13.145, 2.1524, 175.357, 44.9914)}
+# `signoff sim signoff/pixel.toml monostable --schematic` on the retuned schematic (RT 0.35/25.2,
+# RF 0.35/18.7, MBN 0.42/4.9): monostable.tau_mono_ns, fill_ns, r_kohm and c_ff
+BENCH_MONOSTABLE = {"tt": (17.6818, 2.8099, 185.649, 53.29), "ss": (24.6828, 3.9054, 213.472, 62.5516),
+                    "ff": (12.4648, 2.0439, 157.802, 44.9914)}
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])

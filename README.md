@@ -11,7 +11,7 @@ make        # netlists with xschem, layouts with Magic, then signoff run on ever
 make test   # the same build, pytest, then signoff run on every configuration
 ```
 
-`make model` prints the hand model of the injector packet at tt. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
+`make model` prints the hand model of the injector packet at tt, and `make model MODEL_ARGS=--monostable` the monostable's R, C and TAU_MONO at the corners and at -40 and 85 C. `.ci/run` installs the Debian packages it uses, runs `make test` and prints `signoff/pending`.
 
 ## Tools
 
