@@ -233,7 +233,7 @@ def open_brace(deck):
 
 
 def no_stop_time(deck):
-    return deck.replace("tran 10p 1100n", "tran 10p", 1)
+    return deck.replace("tran 50p 1100n", "tran 50p", 1)
 
 
 def injector_cut_off(deck):

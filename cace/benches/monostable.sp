@@ -51,7 +51,7 @@ let const.r_kohm = 1/abs(i(vrcopy))/1000
 ac lin 1 1meg 1meg
 let const.c_ff = abs(imag(i(vccopy)))/(2*pi*1e6)*1e15
 
-tran 10p 1100n
+tran 50p 1100n
 let half = v(VDD)[0]/2
 
 * isolated cycle after the rise at 100 ns

@@ -54,6 +54,85 @@ PD clears the latch through the reset side and blocks the start gate, so with PD
 
 ## Timing
 
-The fill, spill and transfer widths are 4, 12 and 6 ns at tt. Spill and transfer scale with R times C, which the kit's R and C corners move by +35 % at ss (R high +15 %, C high +17 %) and -27 % at ff, and the fill and the gap scale with the gate delays (+57 % at ss). With FIRE held high the cell restarts every TAU_MONO = fill + spill + transfer + gap, 22.7 ns at tt and 32.3 ns at ss on the schematic. The 34 ns row therefore leaves about 1.7 ns at ss. The budget's 30 ns at tt could not be kept at the same time as 34 ns at ss, because the ratio between the two is 1.42.
+The fill, spill and transfer widths are 4, 12 and 6 ns at tt on the extracted layout. Spill and transfer follow R times C, which the kit's R and C corners move by +35 % at ss (R high +15 %, C high +17 %) and -27 % at ff, and the fill follows RF times CF, which moves less because a gate capacitor has no C corner. The gate delays in every edge move by about +60 % at ss. With FIRE held high the cell restarts every TAU_MONO = fill + spill + transfer + gap, where the gap from PHI2 rising to the next PHI1 is about 1.3 ns at tt. The period is therefore 23.3 ns at tt and 32.7 ns at ss, and the budget's 30 ns at tt could not be kept together with at most 34 ns at ss.
+
+## Layout
+
+`python3 blocks/monostable/layout.py` writes build/gds/monostable.gds. The gates are drawn by primitives/logic.py in two rows from the net tables at the top of the script, row B along the bottom edge and row A above a three-track metal1 channel, with every net local to one row on metal2 on that row's far side. Row A holds everything on T, F, FD and DRV, so these slow nodes stay off the channel. Both resistors (primitives/passives.py, xhigh_resistor) sit at the left edge with their heads at the top, and the MiM array (mim_array, two 3.5 x 3.5 um units) lies over row A on metal3 and metal4 with its top plate landing on T's track. VDD and VSS run on metal1 rails along the top and bottom edges. The cell is 304 um2 (monostable.area_um2 in `signoff run signoff/pixel.toml`). The lengths of RT, RF and MBN were tuned on the extracted layout at tt and are constants at the top of the script, with the same values in the schematic.
+
+## Testbenches
+
+cace/benches/monostable.sp loads PHI1 and PHI2 with the injector (INT held at 0.5 V) and CNT with 5 fF, releases PD at 50 ns and drives FIRE with 10 ns pulses at 100 and 300 ns, a high level from 500 to 640 ns and a pulse at 900 ns with PD raised again at 880 ns. It prints the widths of the isolated cycle at 100 ns (fill_ns, spill_ns, transfer_ns), those of the third cycle with FIRE held (fill_re_ns and so on), width_diff_ns (the larger of the spill and the transfer difference), tau_mono_ns (the mean period from the second to the fourth start with FIRE held), delay_ns (FIRE to PHI1), phase_order, edge_errors (a pulse without a start, a start after a pulse has fallen or before the first pulse), pd_cycles (starts with PD high), cycle_charge_fc (supply charge of the isolated cycle above the rest current), i_rest_na, and R and C of copies of RT and CT at the drawn size (r_kohm, c_ff). A missing edge leaves a failing value. cace/benches/mono_injector.sp drives the injector from the monostable into 100 fF on INT, released from a holding source at 0.5 ns, and takes each packet as C * dV between the instants 0.5 ns before successive transfers, with C from an AC probe of INT: two isolated cycles give q_isolated_e, and the second and third cycles of a burst with FIRE held give q_retriggered_e.
+
+The rows stand in signoff/monostable.inc.toml, which signoff/pixel.toml includes:
+
+| row | figure | limit |
+|---|---|---|
+| mono_tau | monostable.tau_mono_ns | at most 34 ns |
+| mono_width_match | monostable.width_diff_ns | at most 0.1 ns |
+| mono_edge | monostable.edge_errors | at most 0 |
+| mono_phase_order | monostable.phase_order | at least 1 |
+| mono_pd_rest | monostable.pd_cycles | at most 0 |
+| mono_packet_match | mono_injector.q_diff_pct | at most 0.5 % |
+
+## Results
+
+Extracted layout, from `signoff run signoff/pixel.toml`:
+
+| corner | fill | spill | transfer | spill / transfer | TAU_MONO | width_diff_ns | delay | R | C | cycle charge |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 27 C, 1.80 V | 4.01 ns | 12.00 ns | 6.01 ns | 2.00 | 23.30 ns | 0.0027 | 0.71 ns | 185.6 kohm | 53.29 fF | 449 fC |
+| ss, 85 C, 1.62 V | 5.65 ns | 16.57 ns | 8.54 ns | 1.94 | 32.69 ns | 0.0050 | 1.07 ns | 213.5 kohm | 62.55 fF | 414 fC |
+| ff, -40 C, 1.98 V | 2.88 ns | 8.63 ns | 4.01 ns | 2.15 | 16.37 ns | 0.0028 | 0.48 ns | 157.8 kohm | 44.99 fF | 487 fC |
+
+| corner | q_isolated_e | q_retriggered_e | q_diff_pct |
+|---|---|---|---|
+| tt | 2007.8 | 2008.6 | 0.037 |
+| ss | 1906.9 | 1910.2 | 0.173 |
+| ff | 2156.7 | 2159.4 | 0.125 |
+
+Every row is met at every corner, with edge_errors, pd_cycles and phase_order at 0, 0 and 1. The rest current is 0.17 to 0.32 nA. At the 5 pA packet rate (about 15.6 kHz) the cycle charge amounts to 6.5 to 7.6 nA, above the plan's 5 nA line for switching, which is no limit. ss leaves 1.31 ns to the 34 ns row.
+
+The faults tests/faults/monostable_long_resistor.patch (RT lengthened to 120 um in the schematic and the layout) and tests/faults/monostable_wrong_edge.patch (the start gate on FIREb) are caught by mono_tau and mono_edge in `signoff run signoff/pixel.toml`.
+
+## Hand model
+
+blocks/pixel/model.py computes R and C of RT, CT, RF and CF from the kit's parameter files, with the resistor bodies' temperature coefficient that ngspice drops, and TAU_MONO as the sum of one period's edges (`make model MODEL_ARGS=--monostable`). tests/test_model.py compares it with hand calculations and with the monostable bench on the schematic at every corner. On the schematic the model gives TAU_MONO within 6 % of the bench. With the coefficient, TAU_MONO at tt is 19.3 ns at -40 C and 15.6 ns at 85 C against 17.1 and 17.6 ns in the simulator's view, and the longest is 28.4 ns at ss and -40 C (25.2 ns simulated), both from the schematic. On the extracted layout the wiring adds about 30 % to the period.
 
 ngspice drops the temperature coefficient of res_xhigh_po (about -2.5e-3 per K), so the simulated R is the same at -40, 27 and 85 C.
+
+## Sizing
+
+`signoff sim signoff/pixel.toml monostable` on the extracted layout, tuned to 4, 12 and 6 ns at tt each time:
+
+| step | fill | TAU_MONO at tt | TAU_MONO at ss | fill at ss / tt |
+|---|---|---|---|---|
+| fill from two skewed inverters (nfet 0.42/2.2, pfet 0.42/3) | 3.90 ns | 23.06 ns | 33.03 ns | 1.61 |
+| fill from RF and CF (drawn) | 4.01 ns | 23.30 ns | 32.69 ns | 1.41 |
+
+With the inverter delay, 30 fixed-seed mismatch samples at tt gave a TAU_MONO sigma of 0.28 ns (`signoff sim signoff/pixel.toml monostable --samples 30`), about 0.4 ns at ss, so 3 sigma at ss used up the 0.97 ns left to the row. Stronger start and latch stacks, a faster detector R and a larger reset switch had already cut the gap from 1.3 to 1.0 ns on the schematic. A second reset switch on T driven from X, which would have started the reset one gate earlier, lost the race described under Operation at tt and ff.
+
+## Crossings
+
+`signoff sim blocks/monostable/study/crossings.toml monostable` and `... mono_injector`, on the extracted layout:
+
+| crossing | fill | spill | transfer | spill / transfer | TAU_MONO | width_diff_ns | q_isolated_e | q_diff_pct |
+|---|---|---|---|---|---|---|---|---|
+| ss, -40 C, 1.62 V, R and C high | 6.27 ns | 17.80 ns | 6.01 ns | 2.96 | 32.22 ns | 0.0048 | 2143.2 | 0.126 |
+| ff, 85 C, 1.62 V, R and C low | 3.62 ns | 10.08 ns | 6.01 ns | 1.68 | 21.02 ns | 0.0037 | 1959.0 | 0.045 |
+| ss, 85 C, 1.62 V, R and C low | 4.68 ns | 11.25 ns | 6.20 ns | 1.81 | 24.02 ns | 0.0052 | 2057.3 | 0.055 |
+| ff, -40 C, 1.98 V, R and C high | 3.60 ns | 13.09 ns | 5.83 ns | 2.25 | 23.38 ns | 0.0019 | 2036.8 | 0.129 |
+
+Every row is met at every crossing. The packet with the injector stays between 1959 and 2143 e.
+
+## Open
+
+The ratio of spill to transfer holds within 2.00 to 2.15 over the corners but moves from 1.68 to 2.96 over the crossings, because detector B's threshold falls in the cold (0.73 V at -40 C against 0.88 V at 85 C at tt in the hand model), while detector A's hardly moves. The two thresholds come from inverters of different ratio, not from one reference, so the ratio follows temperature. The packet with the injector still stays within 1959 to 2143 e at the crossings.
+
+The 34 ns row leaves 1.31 ns at ss on the extracted layout, 4 %. With the coefficient that ngspice drops, the hand model puts TAU_MONO at ss and -40 C about 13 % above its simulated value, and the row's margin to the budget's 30 ns is there for that.
+
+A cycle draws 414 to 487 fC from VDD, 6.5 to 7.6 nA at the 5 pA packet rate, over the plan's 5 nA line for switching. Most of it is the crowbar current of the detectors and of the D2 inverter while T and F ramp, and CF's charge.
+
+With PD low, the latch has a metastable operating point that ngspice can find at the start of a transient, and the cell then runs one cycle before it rests. The monostable's benches start with PD high. The pixel ties PD low, so its benches start with a clamped INT, where such a cycle does no harm, or set the latch's operating point.
+
+The bench prints R and C of the timing element only, not of RF and CF. The cell is 304 um2, and row B has about 7 um of empty row because CF's 9.6 um sets row A's length.
