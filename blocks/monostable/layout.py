@@ -13,7 +13,7 @@ from primitives.magic import to_nm, to_um  # noqa: E402
 
 # retuned after extraction
 RESISTOR_LENGTH = 25.2
-FILL_RESISTOR_LENGTH = 18.7
+FILL_RESISTOR_LENGTH = 15.9
 DETECTOR_LENGTH = 4.9
 
 RESISTOR_WIDTH = 0.35
@@ -32,7 +32,7 @@ ROOM = (0.84, 0.84)
 ROW_A = (
     ("xgn", "inverter", (LOGIC_N, LOGIC_P), ("D1",), "FD", False),
     ("xfr", "switch", (STACK_N, 1), ("D1",), "F", False),
-    ("xd2n", "inverter", (LOGIC_N, LOGIC_P), ("F",), "D2", True),
+    ("xd2n", "inverter", ((0.84, 0.3), (0.84, 0.5, 2)), ("F",), "D2", True),
     ("xcf", "capacitor", ((0.5, 2.0), 4), ("F",), "VSS", False),
     ("xrn", "nor", (2, LOGIC_N, LOGIC_P), ("D1", "D2"), "DRV", True),
     ("xdn", "inverter", (DRIVER_N, LOGIC_P), ("DRV",), "RDb", True),

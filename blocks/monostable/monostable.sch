@@ -575,8 +575,8 @@ C {lab_pin.sym} 180 -360 0 0 {name=l127 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 220 -360 0 1 {name=l128 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 220 -330 0 1 {name=l129 sig_type=std_logic lab=D1}
 C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=D2N
-W=0.42
-L=0.15
+W=0.84
+L=0.3
 nf=1
 mult=1
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
@@ -594,9 +594,9 @@ C {lab_pin.sym} 440 -360 0 1 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 440 -330 0 1 {name=l133 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -360 0 0 {name=D2P
 W=0.84
-L=0.25
+L=0.5
 nf=1
-mult=1
+mult=2
 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')"
 pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')"
 as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')"
@@ -648,7 +648,7 @@ C {lab_pin.sym} 1100 -360 0 1 {name=l144 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1100 -330 0 1 {name=l145 sig_type=std_logic lab=FD}
 C {sky130_fd_pr/res_xhigh_po.sym} 1300 -360 0 0 {name=RF
 W=0.35
-L=18.7
+L=15.9
 model=res_xhigh_po
 spiceprefix=X
 mult=1}
