@@ -4,7 +4,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import Cell, LayoutError, diode_pair, drawn, matched_pair, mosfet, place  # noqa: E402
+from primitives import Board, LayoutError, diode_pair, drawn, matched_pair, mosfet  # noqa: E402
+from primitives.place import terminals_nm  # noqa: E402
 from primitives import layout_main, tap_row, trigger_inverter  # noqa: E402
 from primitives.devices import CUT, END, PAD, SHARED, VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.magic import to_nm, to_um  # noqa: E402
@@ -34,11 +35,6 @@ def nm(value):
     return tuple(to_nm(v) for v in value)
 
 
-def terminals_nm(terminals):
-    return {key: value if value is None else [nm(v) for v in value] if isinstance(value, list) else nm(value)
-            for key, value in terminals.items()}
-
-
 def centre(box):
     return (box[0] + box[2]) // 2, (box[1] + box[3]) // 2
 
@@ -48,29 +44,8 @@ def length(size, fingers=1):
     return 2 * END + fingers * to_nm(size[1]) + (fingers - 1) * SHARED
 
 
-class Layout:
+class Layout(Board):
     """the comparator cell in nm; boxes are (x0, y0, x1, y1)"""
-
-    def __init__(self, name):
-        self.cell = Cell(name)
-
-    def paint(self, layer, x0, y0, x1, y1):
-        self.cell.paint_nm(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-    def put(self, draw, *args, x=0, y=0, mirror_x=False, mirror_y=False, **kwargs):
-        """a primitive drawn at the origin and moved to (x, y); returns its terminals"""
-        scratch, terminals = drawn(draw, *args, **kwargs)
-        return terminals_nm(place(self.cell, scratch, terminals, x / 1000, y / 1000, mirror_x, mirror_y))
-
-    def via(self, cx, cy, along="y"):
-        """via1 centred at (cx, cy) with its metal1 and metal2; returns the metal box"""
-        grow_x, grow_y = (0, VIA_EXTRA) if along == "y" else (VIA_EXTRA, 0)
-        half = VIA // 2
-        self.paint("via1", cx - half, cy - half, cx + half, cy + half)
-        box = (cx - half - grow_x, cy - half - grow_y, cx + half + grow_x, cy + half + grow_y)
-        self.paint("metal1", *box)
-        self.paint("metal2", *box)
-        return box
 
     def contact(self, strip):
         """mcon in the middle of a diffusion's li strip, and its metal1 pad"""
@@ -80,9 +55,6 @@ class Layout:
         pad = (x0 - MARGIN, cut - MARGIN, x1 + MARGIN, cut + CUT + MARGIN)
         self.paint("metal1", *pad)
         return pad
-
-    def label(self, text, layer, box, port=True):
-        self.cell.label(text, layer, to_um(box), port=port)
 
 
 def draw(name="comparator"):

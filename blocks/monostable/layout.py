@@ -4,12 +4,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from primitives import Cell, LayoutError, drawn, inverter, layout_main, mim_array, nand, nor, place, switch  # noqa: E402
+from primitives import Board, LayoutError, drawn, inverter, layout_main, mim_array, nand, nor, switch  # noqa: E402
 from primitives import xhigh_resistor  # noqa: E402
 from primitives.devices import PAD, VIA, VIA_EXTRA, rule  # noqa: E402
 from primitives.logic import EDGE  # noqa: E402
 from primitives.passives import GAP as LEG_GAP  # noqa: E402
-from primitives.magic import to_nm, to_um  # noqa: E402
+from primitives.magic import to_nm  # noqa: E402
 
 # retuned after extraction
 RESISTOR_LENGTH = 25.2
@@ -89,30 +89,8 @@ def capacitor(cell, nfet, fingers, room=None, x=0.0, y=0.0, mirror_x=False, mirr
 KINDS = {"inverter": inverter, "nand": nand, "nor": nor, "switch": switch, "capacitor": capacitor}
 
 
-class Layout:
+class Layout(Board):
     """the monostable cell in nm; boxes are (x0, y0, x1, y1)"""
-
-    def __init__(self, name):
-        self.cell = Cell(name)
-
-    def paint(self, layer, x0, y0, x1, y1):
-        self.cell.paint_nm(layer, min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-    def put(self, draw, *args, x=0, y=0, mirror_x=False, mirror_y=False, **kwargs):
-        scratch, terminals = drawn(draw, *args, **kwargs)
-        moved = place(self.cell, scratch, terminals, x / 1000, y / 1000, mirror_x, mirror_y)
-        return {key: value if value is None else [nm(v) for v in value] if isinstance(value, list) else nm(value)
-                for key, value in moved.items()}
-
-    def via(self, cx, cy, along="y"):
-        """via1 centred at (cx, cy) with its metal1 and metal2; returns the metal box"""
-        grow_x, grow_y = (0, VIA_EXTRA) if along == "y" else (VIA_EXTRA, 0)
-        half = VIA // 2
-        self.paint("via1", cx - half, cy - half, cx + half, cy + half)
-        box = (cx - half - grow_x, cy - half - grow_y, cx + half + grow_x, cy + half + grow_y)
-        self.paint("metal1", *box)
-        self.paint("metal2", *box)
-        return box
 
     def head_via(self, cx, cy):
         """via1 on a resistor's head, its metal1 grown along the head and its metal2 across, to keep clear
@@ -121,9 +99,6 @@ class Layout:
         self.paint("via1", cx - half, cy - half, cx + half, cy + half)
         self.paint("metal1", cx - half, cy - half - VIA_EXTRA, cx + half, cy + half + VIA_EXTRA)
         self.paint("metal2", cx - half - VIA_EXTRA, cy - half, cx + half + VIA_EXTRA, cy + half)
-
-    def label(self, text, layer, box, port=True):
-        self.cell.label(text, layer, to_um(box), port=port)
 
 
 def place_row(lay, row, x, y):
