@@ -1,12 +1,13 @@
 import os
 import re
-import shutil
 import subprocess
 from collections import namedtuple
 from math import sqrt
 from pathlib import Path
 
 import pytest
+
+from decks import run_deck, with_header
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cace/benches"
@@ -111,22 +112,6 @@ echo "out_trip_v = $&trip"
 .endc
 .end
 """
-
-
-def run_deck(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=300)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    return run, {name: float(value) for name, value in figures.items()}
-
-
-def with_header(deck, header):
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, *header, body])
 
 
 def planted_bench(folder, bench="comparator.sp", instance=NOMINAL, cells=(PLANTED,), undriven=False):

@@ -1,11 +1,12 @@
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from pathlib import Path
 
 import pytest
+
+from decks import run_deck, with_header
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "cace/benches"
@@ -86,26 +87,10 @@ def meets(figure, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def run_deck(folder, deck):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                         timeout=300)
-    figures = dict(re.findall(r"^(\w+) = (\S+)$", run.stdout, re.M))
-    return run, {name: float(value) for name, value in figures.items()}
-
-
 def bench_deck(bench, instance=""):
     deck = (BENCHES / bench).read_text()
     assert deck.count(INSTANCE + "\n") == 1, f"{bench} no longer holds the line the test replaces"
     return deck.replace(INSTANCE + "\n", f"{INSTANCE} {instance}\n")
-
-
-def with_header(deck, header):
-    title, body = deck.split("\n", 1)
-    return "\n".join([title, *header, body])
 
 
 def planted_bench(folder, bench="monostable.sp", instance="", cells=None, deck=None):
