@@ -659,16 +659,20 @@ class Packet:
     bins: dict
 
 
+def check_range(vdd, temperature_c):
+    if not TEMP_RANGE_C[0] <= temperature_c <= TEMP_RANGE_C[1]:
+        raise ModelError(f"temperature {temperature_c} C is outside {TEMP_RANGE_C[0]:g}..{TEMP_RANGE_C[1]:g} C")
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        raise ModelError(f"VDD {vdd} V is outside {VDD_RANGE[0]}..{VDD_RANGE[1]} V")
+
+
 def check_inputs(vb1, vb2, vdd, temperature_c, spill_s, transfer_s, vint, idet):
     values = dict(VB1=vb1, VB2=vb2, VDD=vdd, temperature=temperature_c, spill=spill_s,
                   transfer=transfer_s, V_INT=vint, I_DET=idet)
     for name, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{name} must be a finite number, not {value!r}")
-    if not TEMP_RANGE_C[0] <= temperature_c <= TEMP_RANGE_C[1]:
-        raise ModelError(f"temperature {temperature_c} C is outside {TEMP_RANGE_C[0]:g}..{TEMP_RANGE_C[1]:g} C")
-    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
-        raise ModelError(f"VDD {vdd} V is outside {VDD_RANGE[0]}..{VDD_RANGE[1]} V")
+    check_range(vdd, temperature_c)
     if not 0 < vb2 < vb1 < vdd:
         raise ModelError(f"biases must satisfy 0 < VB2 < VB1 < VDD (VB1 {vb1} V, VB2 {vb2} V, VDD {vdd} V)")
     for name, value in (("spill", spill_s), ("transfer", transfer_s)):
@@ -1129,10 +1133,7 @@ def check_conditions(corner, vdd, temperature_c):
     for name, value in (("VDD", vdd), ("temperature", temperature_c)):
         if not isinstance(value, (int, float)) or not math.isfinite(value):
             raise ModelError(f"{name} must be a finite number, not {value!r}")
-    if not TEMP_RANGE_C[0] <= temperature_c <= TEMP_RANGE_C[1]:
-        raise ModelError(f"temperature {temperature_c} C is outside {TEMP_RANGE_C[0]:g}..{TEMP_RANGE_C[1]:g} C")
-    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
-        raise ModelError(f"VDD {vdd} V is outside {VDD_RANGE[0]}..{VDD_RANGE[1]} V")
+    check_range(vdd, temperature_c)
 
 
 def monostable(corner="tt", vdd=None, temperature_c=None, simulator=False, schematic=MONOSTABLE,
