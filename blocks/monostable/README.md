@@ -46,7 +46,7 @@ The internal nets T, RUN and DRV carry labels in the layout so that the testbenc
 
 ## Operation
 
-At rest RUN is low, RDb is high, MR holds T at VSS, FR holds F at VSS, and DRV and FD are low, so neither resistor carries current. When FIRE rises and READY is high, the start gate sets RUN. PHI1 rises at once, FR opens and FD charges CF through RF. When F crosses the threshold of the D2 inverter, DRV rises and RDb falls, so PHI1 falls, MR opens and DRV charges T through RT, and the spill starts with T at 0 V. When T crosses detector A's threshold (0.78 V at tt, 0.43 VDD), Y rises and PHI2 falls, which starts the transfer. When T crosses detector B's threshold (1.02 V at tt, 0.57 VDD), X rises, PHI2 returns high and RUN is cleared. D1 rises, DRV falls, RDb turns MR on and T is discharged in a few hundred picoseconds, while FR discharges F. READY rises once T has fallen to about 0.1 V, and a FIRE still high sets RUN again, so the next fill begins 1 to 1.4 ns after PHI2 has risen. This gap keeps PHI1 from filling the strip while T3 is still on. During the fill MR keeps T at 0 V for 4 ns, so the ramp of a retriggered cycle starts from the same level as an isolated one.
+At rest RUN is low, RDb is high, MR holds T at VSS, FR holds F at VSS, and DRV and FD are low, so neither resistor carries current. When FIRE rises and READY is high, the start gate sets RUN. PHI1 rises at once, FR opens and FD charges CF through RF. When F crosses the threshold of the D2 inverter, DRV rises and RDb falls, so PHI1 falls, MR opens and DRV charges T through RT, and the spill starts with T at 0 V. When T crosses detector A's threshold (0.78 V at tt, 0.43 VDD), Y rises and PHI2 falls, which starts the transfer. When T crosses detector B's threshold (1.02 V at tt, 0.57 VDD), X rises, PHI2 returns high and RUN is cleared. D1 rises, DRV falls, RDb turns MR on and T is discharged in a few hundred picoseconds, while FR discharges F. READY rises once T has fallen to about 0.1 V, and a FIRE still high sets RUN again, so the next fill begins 0.9 ns (ff) to 1.9 ns (ss) after PHI2 has risen, 1.3 ns at tt (TAU_MONO less fill, spill and transfer under Results). This gap keeps PHI1 from filling the strip while T3 is still on. During the fill MR keeps T at 0 V for 4 ns, so the ramp of a retriggered cycle starts from the same level as an isolated one.
 
 The latch can be set only while READY is high and cleared only while T is above detector B's threshold, so its set and reset inputs are never active together. RUN is cleared before MR discharges T, because MR's gate comes from RUN through D1, DRV and RDb. A reset switch driven from X instead was tried and lost the race: T fell below detector B's threshold before RUN had flipped, and the latch stayed set.
 
